@@ -5,9 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all benches check-benches unit signoff test read reread resolution clean
+.PHONY: all benches check-benches layout rules pictures unit signoff test read reread dies resolution clean
 
-all: benches
+all: benches layout
 
 # Generate the read bench from the challenge
 benches: benches/read.sp
@@ -21,14 +21,29 @@ check-benches:
 	cd benches && $(PYTHON) make_read.py ../tests/cases/challenge.txt ../build/generated
 	for deck in read.sp reread.sp; do tail -n +2 benches/$$deck | diff -q - <(tail -n +2 build/generated/$$deck) || exit 1; done
 
+# Draw the comparator layouts (GDS under build/, never committed)
+LAYOUTS := build/layout/gorkey_extractor.gds build/layout/gorkey_detector.gds
+layout: $(LAYOUTS)
+
+build/layout/gorkey_%.gds: layout/%.py layout/stage.py layout/draw.py ip/gorkey_%.spice
+	$(PYTHON) layout/$*.py
+
+# Measure LU.b and the wide-metal spacings on the drawn blocks
+rules: layout
+	$(PYTHON) layout/rule_check.py $(LAYOUTS)
+
+# Redraw the layout pictures of the datasheet
+pictures: layout
+	$(PYTHON) layout/plot.py
+
 unit:
 	$(PYTHON) -m pytest -v tests
 
 # Run every sign-off configuration whole
-signoff: benches
+signoff: benches layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-test: check-benches unit signoff
+test: check-benches unit rules signoff
 
 # Read the default die at typical and print its bits and flags
 read: benches
@@ -41,7 +56,12 @@ resolution: benches
 
 # Enrol at 1.2 V and 27 C and re-read at the four supply and temperature extremes (hours of CPU, so outside CI)
 reread: benches
-	$(SIGNOFF) sim benches/offline.toml read --corner tt --out build/reread
+	$(SIGNOFF) sim benches/offline.toml read --corner tt,ss,ff --out build/reread
+
+# Read six dies at typical, beyond the two of CI (about three CPU hours)
+dies: benches
+	$(SIGNOFF) sim signoff/gorkey.toml read --corner tt --samples 6 --seed 2 --out build/dies
+	@grep -h "bits .* flags" build/dies/spec/read/*/post.log
 
 clean:
 	rm -rf build

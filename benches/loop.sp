@@ -36,6 +36,14 @@ op
 let vin_v = v(out)
 echo "vin_v = $&vin_v"
 
+* find the input pair's saturation margin, the smaller of the two devices
+let margin_sense = @n.xdut.xin1.nsg13_lv_nmos[vds] - @n.xdut.xin1.nsg13_lv_nmos[vdss]
+let margin_rep = @n.xdut.xin2.nsg13_lv_nmos[vds] - @n.xdut.xin2.nsg13_lv_nmos[vdss]
+let pair_vds_margin_mv = 1000*min(margin_sense, margin_rep)
+let offset_mv = 1000*(v(xdut.rep) - v(out))
+echo "pair_vds_margin_mv = $&pair_vds_margin_mv"
+echo "offset_mv = $&offset_mv"
+
 * inject a voltage, then a current
 ac dec 40 1k 10g
 let vx1 = v(out)
@@ -88,6 +96,10 @@ echo "pm_deg = $&pm_deg"
 echo "gm_db = $&gm_db"
 echo "crossover_hz = $&crossover_hz"
 echo "replica_gain = $&ac1.replica_gain"
+
+* refer the amplifier offset to the replica's own trip point
+let trip_error_mv = -op1.offset_mv/(1 + ac1.replica_gain)
+echo "trip_error_mv = $&trip_error_mv"
 echo "loop_dc_db = $&loop_dc_db"
 
 * measure the vin response to vdda with the loop closed

@@ -100,7 +100,7 @@ def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
                   f"b{name} {name}_in 0 v=v(bench)*((1-v(opmode))*(v(phase)*v({name}_a)+(1-v(phase))*v({name}_b))+v({name}_op))",
                   f"xdrive_{name} {name} {name}_in bench 0 sg13g2_buf_2"]
     lines += ["",
-              "* Tighten the truncation error control: with the default, Newton fails at phase-block edges once vddd is a real rail",
+              "* Tighten the truncation error control, because ngspice's solution can turn to NaN at a comparator decision and never recover",
               ".option trtol=1",
               "",
               "* Macro, with kit inputs as the loads on bit and flag",

@@ -1,129 +1,108 @@
 * gorkey flag threshold testbench
+.include ../ip/gorkey_power.spice
 .include ../ip/gorkey_phase.spice
 .include ../ip/gorkey_extractor.spice
 .include ../ip/gorkey_detector.spice
 .include ../ip/gorkey_margin.spice
 .include ../ip/gorkey_regulator.spice
+.include ../ip/gorkey_array.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies
+* supplies, the macro rails come from the power block's headers
 vsupply vdd 0 {vdd}
-vanalog vdda vdd 0
-vlogic vddd vdd 0
+vbench bench 0 {vdd}
+vref refsup 0 {vdd}
 
-* reference current, 10 uA from a pMOS mirror on vdd
-iset mirror 0 10u
-cmirror mirror vdd 1p
-xmirror1 mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xmirror2 iref mirror vdd vdd sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+* reference current, 10 uA from a pMOS mirror with compliance to vdd
+iset refdiode 0 10u
+xref1 refdiode refdiode refsup refsup sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xref2 iref refdiode refsup refsup sg13_lv_pmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+cref refdiode refsup 1p
 
-* controls, 25 mV margin for pair 1 and 50 mV for pair 2
-vpd pdsource 0 0
-rpd pdsource pd 10k
-cpd pd 0 10f
-vmsel mselsource 0 pwl(0 0 2u 0 2.005u {vdd})
-rmsel mselsource msel 10k
-cmsel msel 0 10f
+* controls through kit buffers, read timing
+* pd falls at 0.1 us and rstn rises with the clk edge at 1.5 us. Pair 1
+* (25 mV) starts at 0.5 us and pair 2 (50 mV) at 2.5 us. In each pair az
+* falls 1 us in, the second address comes at 1.5 us and the latch at 2 us.
+vpd pdsource 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0)
+xdrivepd pd pdsource bench 0 sg13g2_buf_2
+vclk clksource 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+xdriveclk clk clksource bench 0 sg13g2_buf_2
+vaz azsource 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 2.5u 0 2.501u {vdd} 3.5u {vdd} 3.501u 0 4.5u 0 4.501u {vdd})
+xdriveaz az azsource bench 0 sg13g2_buf_2
+vmsel mselsource 0 pwl(0 0 2.5u 0 2.501u {vdd})
+xdrivemsel msel mselsource bench 0 sg13g2_buf_2
 
-* autozero phase, high from reset, one pair per 2 us
-vaz azsource 0 pulse({vdd} 0 1u 1n 1n 1u 2u)
-xazbuffer az azsource vdd 0 sg13g2_buf_1
+* addresses for the decoder load, a new cell on every falling clk edge
+va0 a0source 0 pulse(0 {vdd} 1u 1n 1n 1u 2u)
+va1 a1source 0 pulse(0 {vdd} 2u 1n 1n 2u 4u)
+xdrivea0 a0 a0source bench 0 sg13g2_buf_2
+xdrivea1 a1 a1source bench 0 sg13g2_buf_2
+xdrivea4 a4 a0source bench 0 sg13g2_buf_2
+xdrivea5 a5 a1source bench 0 sg13g2_buf_2
 
-* blocks under test with their loads
+* blocks under test, fed and loaded as in the macro
+xpower vdd 0 pd clk vdda vddd bitn flagn bit flag rstn gorkey_power
 xmargin vdda vddd 0 iref pd msel vmh vml vbn vbp vbpd gorkey_margin
 xphase vddd 0 vbn vbpd az az1 az2 az3 msw lat gorkey_phase
-xextractor vddd 0 vbpd aout az1 az2 az3 lat bitn gorkey_extractor
-xdetector vddd 0 vbpd aout vmh vml az1 az2 az3 msw lat flagn gorkey_detector
-xbitload bitbuffer bitn vdd 0 sg13g2_buf_1
-xflagload flagbuffer flagn vdd 0 sg13g2_buf_1
+xextractor vddd 0 vbpd aout az1 az2 az3 lat rstn bitn gorkey_extractor
+xdetector vddd 0 vbpd aout vmh vml az1 az2 az3 msw lat rstn flagn gorkey_detector
+xcolumns vddd 0 a0 a1 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
++ cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 cb15 gorkey_array_decoder
+xrows vddd 0 a4 a5 0 0 r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15
++ rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 rb10 rb11 rb12 rb13 rb14 rb15 gorkey_array_decoder
+xbitload bitload bit bench 0 sg13g2_inv_1
+xflagload flagload flag bench 0 sg13g2_inv_1
 
-* aout excursion from the trip point, in volts at aout
-* The second address is applied at 1.15 us instead of 1.5 us, as soon as msw
-* has settled, because aout needs the longer window to cross both thresholds
-* in each direction. It jumps above both thresholds, ramps down through them
-* and back up. Rising and falling crossings bracket the chain lag, so their
-* mean is the threshold.
+* aout from one array cell path, the array's source impedance
+xcell vdda 0 gate vbp aout gorkey_regulator_cell
+cwire aout 0 100f
+
+* hold the cell at its own trip point
+* Until 1.4 us a slow bench servo moves the gate until aout equals it, then
+* holds it. This replaces an operating point search, which fails to
+* converge on some dies at ss.
+vservoon servoon 0 pwl(0 1 1.4u 1 1.401u 0)
+bservo 0 servo i = v(servoon) * 1u * (v(aout) - v(servo))
+cservo servo 0 1p ic=0.6
+
+* aout excursions, in volts at aout over the nominal cell gain of -9
+* Each evaluation jumps above both thresholds, ramps down through them and
+* back up. The falling and rising crossings bracket the chain delay, so
+* their mean is the threshold.
 vshape shape 0 pwl(0 0
-+ 1.15u 0 1.155u 80m 1.57u -80m 1.99u 80m 2.5u 80m 2.505u 0
-+ 3.15u 0 3.155u 130m 3.25u 130m 3.62u -130m 3.99u 130m)
-
-* cell gate, trip point plus the excursion over the path gain
-vbase base 0 0.6
-vgain gain 0 -15
-bgate gatesource 0 v = v(base) + v(shape) / v(gain)
++ 2u 0 2.001u 50m 2.02u 50m 2.23u -50m 2.44u 50m 2.5u 50m 2.501u 0
++ 4u 0 4.001u 80m 4.02u 80m 4.23u -80m 4.44u 80m 4.5u 80m)
+bgate gatesource 0 v = v(servo) - v(shape) / 9
 rgate gatesource gate 10k
 cgate gate 0 20f
 
-* driven cell path onto aout, the replica's copy of an array cell with its row load
-xcell vdda 0 gate vbp aout gorkey_regulator_cell
-* aout wire estimate
-cwire aout 0 100f
-
-* Tighten the truncation error control, as in the read bench, to avoid time step failures at phase-block edges
+* Tighten the truncation error control, as in the read bench, because ngspice's
+* solution can turn to NaN at a comparator decision and never recover
 .option trtol=1
 
 .control
-* find the driven cell's own trip point by bisection on aout - gate
-* Values are kept in shell variables because every op opens a new plot.
-set lower = 0.2
-set upper = 1.0
-repeat 12
-  let next = ($lower + $upper) / 2
-  set middle = "$&next"
-  alter vbase dc = $middle
-  op
-  if v(aout) > v(base)
-    set lower = $middle
-  else
-    set upper = $middle
-  end
-end
-let next = ($lower + $upper) / 2
-set base0 = "$&next"
-
-* measure the path gain about the trip point
-let next = $base0 + 2m
-alter vbase dc = $&next
-op
-let next = v(aout)
-set aouthigh = "$&next"
-let next = $base0 - 2m
-alter vbase dc = $&next
-op
-let next = ($aouthigh - v(aout)) / 4m
-set pathgain = "$&next"
-alter vbase dc = $base0
-alter vgain dc = $pathgain
-echo "trip_v = $base0"
-echo "path_gain = $pathgain"
-
-* run both pairs
-tran 5n 3.99u 0 5n uic
-
-* read each crossing, with a sentinel for a missed one
+save v(vdd) v(aout) v(gate) v(servo) v(vmh) v(vml) v(xdetector.uplow) v(xdetector.downlow)
+tran 2n 4.5u 0 2n uic
 let halfrail = v(vdd)[0] / 2
-meas tran first1 find v(aout) at=1.14u
-meas tran first2 find v(aout) at=3.14u
-meas tran high25 find v(vmh) at=1.14u
-meas tran low25 find v(vml) at=1.14u
-meas tran high50 find v(vmh) at=3.14u
-meas tran low50 find v(vml) at=3.14u
-let up25a = 1
-let up25b = 1
-let down25a = 1
-let down25b = 1
-let up50a = 1
-let up50b = 1
-let down50a = 1
-let down50b = 1
-meas tran up25a find v(aout) when v(xdetector.up)=$&halfrail fall=1 from=1.25u to=1.6u
-meas tran up25b find v(aout) when v(xdetector.up)=$&halfrail rise=1 from=1.6u to=1.99u
-meas tran down25a find v(aout) when v(xdetector.down)=$&halfrail fall=1 from=1.25u to=1.6u
-meas tran down25b find v(aout) when v(xdetector.down)=$&halfrail rise=1 from=1.6u to=1.99u
-meas tran up50a find v(aout) when v(xdetector.up)=$&halfrail fall=1 from=3.25u to=3.65u
-meas tran up50b find v(aout) when v(xdetector.up)=$&halfrail rise=1 from=3.63u to=3.99u
-meas tran down50a find v(aout) when v(xdetector.down)=$&halfrail fall=1 from=3.25u to=3.65u
-meas tran down50b find v(aout) when v(xdetector.down)=$&halfrail rise=1 from=3.63u to=3.99u
+
+* held levels and margins
+meas tran first1 find v(aout) at=1.99u
+meas tran first2 find v(aout) at=3.99u
+meas tran trip_v find v(servo) at=1.99u
+meas tran high25 find v(vmh) at=2.4u
+meas tran low25 find v(vml) at=2.4u
+meas tran high50 find v(vmh) at=4.4u
+meas tran low50 find v(vml) at=4.4u
+
+* crossings of each chain
+meas tran up25a find v(aout) when v(xdetector.uplow)=$&halfrail fall=1 from=2.02u to=2.23u
+meas tran up25b find v(aout) when v(xdetector.uplow)=$&halfrail rise=1 from=2.23u to=2.44u
+meas tran down25a find v(aout) when v(xdetector.downlow)=$&halfrail fall=1 from=2.02u to=2.23u
+meas tran down25b find v(aout) when v(xdetector.downlow)=$&halfrail rise=1 from=2.23u to=2.44u
+meas tran up50a find v(aout) when v(xdetector.uplow)=$&halfrail fall=1 from=4.02u to=4.23u
+meas tran up50b find v(aout) when v(xdetector.uplow)=$&halfrail rise=1 from=4.23u to=4.44u
+meas tran down50a find v(aout) when v(xdetector.downlow)=$&halfrail fall=1 from=4.02u to=4.23u
+meas tran down50b find v(aout) when v(xdetector.downlow)=$&halfrail rise=1 from=4.23u to=4.44u
 
 * thresholds against the nominal margins
 let thr_up25_mv = 1e3 * ((up25a + up25b) / 2 - first1)
@@ -138,6 +117,7 @@ let errors[1] = abs(thr_dn25_mv + 25) / 25 * 100
 let errors[2] = abs(thr_up50_mv - 50) / 50 * 100
 let errors[3] = abs(thr_dn50_mv + 50) / 50 * 100
 let error_pct = vecmax(errors)
+echo "trip_v = $&trip_v"
 echo "thr_up25_mv = $&thr_up25_mv"
 echo "thr_dn25_mv = $&thr_dn25_mv"
 echo "thr_up50_mv = $&thr_up50_mv"

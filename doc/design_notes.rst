@@ -92,15 +92,10 @@ Column gate at ss
 Power block
 -----------
 
-Time step failures on vddd
-   The whole-circuit read stopped with 'timestep too small' at phase-block edges (lat falling, az3 falling, msw rising),
-   with the iref pin region named as the trouble node. Runs with vddd ideal, with the vddd header replaced by a
-   resistor, or without the vddd decoupling all passed, so the failure needs the hv header and the decoupling on vddd
-   together. The vddd decoupling was cut from 20 pF to 5 pF while the failure was chased. That passed a partial test
-   bench but not the whole read, so it was no fix, and the change that held is the tighter truncation error control
-   described under the read bench. The 5 pF is still in the design, because every CI figure was made with it.
-   Restoring 20 pF needs a new whole run and is listed in signoff/pending. The cause inside the simulator was not
-   found.
+Decoupling of vddd
+   The vddd decoupling was cut from 20 pF to 5 pF while a simulator time step failure was chased, and the cut did
+   not cure it. The failure turned out not to involve vddd at all (see the time step notes under the read bench), so
+   the decoupling is back at 20 pF.
 
 Operating point in power-down
    At ss the transient's initial operating point with pd high did not converge, because with both headers off most
@@ -124,7 +119,19 @@ Read run over its CPU budget
    makes one read at the corner's own supply and temperature with its static run, and the enrolment with the four
    re-reads runs outside CI (make reread). reread_flips stays open until then.
 
-Time step failures at phase-block edges
-   Even with the smaller vddd decoupling the read stopped at 'timestep too small' near 5.06 us and 6.02 us (az3
-   falling, lat falling). Tightening the truncation error control (trtol=1) in the read decks let the same runs pass,
-   at about 1.5 times the CPU time. Backward Euler (maxord=1) also passed but at four times the CPU time.
+Time step failures at comparator decisions
+   Reads, the threshold bench and the comparator benches stop with 'timestep too small' at phase-block edges and at
+   comparator decisions, in 20 to 40 percent of runs with ngspice's default truncation control. With ngdebug set,
+   ngspice shows that every node of the solution turns to NaN first. After that each retry at a smaller step fails as
+   well, until the step reaches its floor. The node that the message names is only the first node of the netlist
+   (mirror, pd, iref, refdiode or vbpd, by deck), so it says nothing about the cause. The smallest failing case holds
+   the extractor and the detector alone, with ideal bias, bench-driven phases and aout fed through 100 kohm. It
+   fails in 5 of 16 runs at tt (default options, 16 aout levels). It fails in none of 16 when the output flops keep
+   their D inputs static or when the logic after stage 3 is removed, and the Newton iterations then fall by a third.
+   These changes made no difference to the failure rate: itl4, chgtol, pivrel, vntol, rshunt, cshunt, gear or
+   trapezoidal integration, reltol 1e-3 or 1e-4, ideal resistors for the rppd ladder, ideal capacitors for cap_cmim,
+   lv switches for the margin block's hv switches, a 10 ohm pd source, and the vddd header (absent from the smallest
+   case). Single PSP devices driven over plus and minus 1000 V in transient gave no NaN, and the model and ngspice
+   perform invalid floating-point operations routinely, so trapping the first NaN pointed nowhere. The cause is not
+   found. Tightening the truncation error control (trtol=1) lets most runs pass at about 1.5 times the CPU time, so
+   the read, threshold and comparator decks carry it. It is listed in signoff/pending as a workaround, not a cure.

@@ -3,8 +3,9 @@ Design review
 
 The plan of gorkey was reviewed before any design work by reviewers who had no part in it and who worked from the
 requirements and the plan alone. They worked concrete cases by hand at the worst corner and reported only faults that
-they could show. A second review of the plan later added two cases (rows 10 and 11). No limit of the specification was
-eased by any fix.
+they could show. A second review of the plan later added two cases (rows 10 and 11). The first release was then reviewed
+the same way, from its netlists, benches and waveforms, and by reading other dies and another challenge as a new user
+would. Rows 12 to 18 hold its findings. No limit of the specification was eased by any fix.
 
 Findings
 --------
@@ -101,3 +102,51 @@ Findings
        sequencer (release 3).
      - read bench plays the sequencer with az high through reset, with pd falling just after an edge. The
        sequencer's own bench is listed in signoff/pending.
+   * - 12
+     - The whole-circuit transient is fragile and slow. Both ss reads stopped with 'timestep too small', three of four
+       tt reads on other dies and another challenge stopped the same way, and 8 us of the tt read cost 24 CPU s a
+       simulated us with 26% of its points rejected.
+     - serious
+     - Traced to a NaN solution at comparator decisions and phase-block edges that ngspice never recovers from. The
+       smallest failing case and what was excluded are in the design notes. The cause is not found, so trtol=1 stays
+       in the affected decks as a listed workaround. The vddd decoupling is back at 20 pF.
+     - the CI reads at tt, ss and ff. Open in signoff/pending (transient_robustness).
+   * - 13
+     - At 125 C the floating stage-1 gates of both comparators leak 0.3 to 0.9 mV/us, and the threshold bench applied
+       the second address 0.08 us after msw where a read waits 0.43 us.
+     - serious
+     - The stage-1 switch is an nMOS T switch whose middle node is parked on a trip-point replica while the stage
+       evaluates, and no pMOS sits on the gate. The threshold bench is timed as a read.
+     - threshold bench (row flag_threshold) with read timing, and the offset bench (row extractor_offset) at ff.
+   * - 14
+     - The stage-1 charge injection does not cancel. At ff release stepped the extractor's gate1 by about -1.1 mV,
+       1.3 mV at aout, while pairs of railed cells differ by under 1 mV.
+     - serious
+     - A dummy on the gate node turns on an inverter delay after the inner switch of the T turns off.
+     - offset bench, own row extractor_offset (1 mV at tt, ss and ff with 2 samples), also on the extracted layout.
+   * - 15
+     - The outputs were not fail-safe. Without iref the phase block stops, az1 to az3 stay high, and the flag read
+       valid on a constant response. The output flops had no reset.
+     - serious
+     - Each detector chain decides on two rails that autozero forces low, and a pair reads valid only when both chains
+       decided alike. The flag flop is cleared by rstn and by a bias sense, and the bit flop by rstn.
+     - iref_open bench, own row flag_failsafe (no pair may read valid with iref open).
+   * - 16
+     - The static reference shared the read's settling error, because each static sample was taken near the end of a
+       0.5 us hold in the challenge's own order, and settle_err_mv compared with a point only 90 ns later.
+     - moderate
+     - Not fixed yet. The static reference must come from a DC solution or from holds of at least five time constants
+       in another order, and the settling row must run at every corner.
+     - listed in signoff/pending (static_reference, settling_all_corners).
+   * - 17
+     - At ss the regulator's nMOS input pair had 66 to 80 mV of Vds, the 200 kohm degeneration turned mismatch into 20
+       to 35 mV sigma of input offset, and the margin mirrors were L 16 um, outside the model's range.
+     - serious
+     - See the regulator notes in the design notes.
+     - loop bench prints pair_vds_margin_mv at every corner. margin bench at every corner.
+   * - 18
+     - Coverage was misstated. make reread ran only tt, and the read printed vdda steps of 62 to 138 uV against the
+       plan's 30 uV with no open item.
+     - moderate
+     - Every missed budget has a row in signoff/pending.
+     - signoff/pending (vdda_step, reread_flips).

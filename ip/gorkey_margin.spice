@@ -12,17 +12,22 @@ xnd pdnd pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=
 * Each leg has thick-oxide switches on both sides of its mirror device, so in
 * power-down the channel floats up with iref and the pin draws about 2.5 nA at ff.
 * The drain switches run below threshold and act as cascodes, which is why the
-* reference has one too.
-xref1 refd iref refs vss sg13_lv_nmos w=2u l=16u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ unit 2u/16u, strong inversion and large area for matching
-xref2 refd iref refs vss sg13_lv_nmos w=2u l=16u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ second unit for 10 uA
+* reference has one too. Every mirror unit is 2u/16u, built as two 2u/8u devices
+* in series to stay inside the model's length range.
+xref1a refd iref ref1m vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ upper half of a unit, strong inversion and large area for matching
+xref1b ref1m iref refs vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ lower half
+xref2a refd iref ref2m vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ second unit for 10 uA
+xref2b ref2m iref refs vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ lower half
 xrefdrn1 iref pdna refd vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ cascode unit, wide for headroom
 xrefdrn2 iref pdna refd vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ second cascode unit
 xrefsrc1 refs pdna vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ about 7 mV drop at 10 uA
 xrefsrc2 refs pdna vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ second switch unit
 
 * vbp leg, 10 uA into two unit pMOS diodes
-xmbp1 bpm iref bps vss sg13_lv_nmos w=2u l=16u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ reference unit
-xmbp2 bpm iref bps vss sg13_lv_nmos w=2u l=16u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ reference unit
+xmbp1a bpm iref mbp1m vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ reference unit
+xmbp1b mbp1m iref bps vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ lower half
+xmbp2a bpm iref mbp2m vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ reference unit
+xmbp2b mbp2m iref bps vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ lower half
 xbpdrn1 vbp pdna bpm vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ cascode unit
 xbpdrn2 vbp pdna bpm vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ cascode unit
 xbpsrc1 bps pdna vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ switch unit
@@ -32,7 +37,8 @@ xbpd2 vbp vbp vdda vdda sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.5
 xbpup vbp pdna vdda vdda sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ parks vbp at vdda
 
 * vbpd leg, 5 uA into one unit pMOS diode on vddd
-xmbpd bpdm iref bpds vss sg13_lv_nmos w=2u l=16u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ one reference unit
+xmbpda bpdm iref mbpdm vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ one reference unit
+xmbpdb mbpdm iref bpds vss sg13_lv_nmos w=2u l=8u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ lower half
 xbpddrn vbpd pdna bpdm vss sg13_hv_nmos w=8u l=0.45u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ one cascode unit
 xbpdsrc bpds pdna vss vss sg13_hv_nmos w=4u l=0.45u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ one switch unit
 xbpdd vbpd vbpd vddd vddd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ the vbpd unit itself

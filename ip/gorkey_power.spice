@@ -12,7 +12,7 @@ xheadd vddd gated vdd vdd sg13_hv_pmos w=960u l=0.45u ng=96 ad=278.4p as=278.4p 
 
 * Rail decoupling
 xdecapa vss vdda vss vss sg13_lv_nmos w=200u l=5u ng=20 ad=58p as=58p pd=411.6u ps=411.6u $ about 10 pF, thin oxide for density
-xdecapd vss vddd vss vss sg13_lv_nmos w=100u l=5u ng=10 ad=29p as=29p pd=205.8u ps=205.8u $ about 5 pF, cut from 20 pF while a simulator failure was chased; the comparator loads follow vddd through vbpd
+xdecapd vss vddd vss vss sg13_lv_nmos w=400u l=5u ng=40 ad=116p as=116p pd=823.2u ps=823.2u $ about 20 pF holds vddd through the comparator current steps; the comparator loads follow vddd through vbpd
 
 * Reset release on the second clock edge
 xpdinv pdb pd vdd vss sg13g2_inv_1

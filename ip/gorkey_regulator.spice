@@ -24,33 +24,38 @@ xrep3 vdda vss sense vbp rep gorkey_regulator_cell
 xrep4 vdda vss sense vbp rep gorkey_regulator_cell
 xrep5 vdda vss sense vbp rep gorkey_regulator_cell
 
-* input pair, each side on its own tail
-* A resistor between the split tails cuts the pair gm tenfold, which offsets
-* the replica gain of about 16 in the loop. It carries no DC current and costs
-* no headroom.
-xin1 mir sense tail1 vss sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ long device, low threshold keeps the tail in saturation down to 0.45 V
-xin2 out1 rep tail2 vss sg13_lv_nmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ matches xin1
-xtail1 tail1 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ one vbn unit, 5 uA
-xtail2 tail2 vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ one vbn unit, 5 uA
-xdegen tail1 tail2 vss rppd w=0.5u l=385u $ 200 kohm sets the pair gm near 9 uS
+* input pair
+* The pair folds into current sources held 0.3 V below vdda. A mirror load
+* would leave it about 80 mV of Vds at ss, -40 C and 1.08 V.
+xin1 fold1 sense tail vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ 1.0 mV pair sigma, and a low enough Vgs to leave the tail 0.28 V at ff
+xin2 fold2 rep tail vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ matches xin1
+xtail tail vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ one vbn unit, 5 uA, sets the slew rate into Cc
 
-* mirror load
-xmir1 mir mir vdda vdda sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ quarter of the output device, so out1 sits at its gate voltage
-xmir2 out1 mir vdda vdda sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ matches xmir1
+* folding sources and cascodes
+xsrc1 fold1 vbp vdda vdda sg13_lv_pmos w=16u l=4u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ vbp unit ratio, 5 uA, at four times the unit area to keep its input-referred mismatch near 0.8 mV
+xsrc2 fold2 vbp vdda vdda sg13_lv_pmos w=16u l=4u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ matches xsrc1
+xcas1 dio vcp fold1 vdda sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ half the bias diode at half its current, 8u for a low Vsg that keeps the bias sink saturated
+xcas2 x vcp fold2 vdda sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ matches xcas1
+
+* mirror
+xmir1 dio dio vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ about 0.9 mV at the input, and a Vgs that leaves the cascodes 0.18 V at ss
+xmir2 x dio vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ matches xmir1
+
+* cascode bias
+xbiasr vdda biasr vss rppd w=0.5u l=135u $ 70 kohm, 0.35 V at 5 uA across the folding sources
+xbiasd biasr vcp vcp vdda sg13_lv_pmos w=16u l=1u ad=4.64p as=4.64p pd=32.58u ps=32.58u $ two cascodes wide at twice their current, so its source sits where the fold nodes should
+xbias vcp vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ one vbn unit, 5 uA; a stack of two had no Vds to spare at ss
 
 * output stage, 20 uA
-xout1 out out1 vdda vdda sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ four mirror units
-xout2 out out1 vdda vdda sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ mirror unit
-xout3 out out1 vdda vdda sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ mirror unit
-xout4 out out1 vdda vdda sg13_lv_pmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ mirror unit
-xsink1 out vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ four vbn units, 20 uA
-xsink2 out vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ vbn unit
-xsink3 out vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ vbn unit
-xsink4 out vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ vbn unit
+xdrive out x vss vss sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ current density of the mirror, so x rests at the dio level and adds no systematic offset
+xpull1 out vbp vdda vdda sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ vbp unit
+xpull2 out vbp vdda vdda sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ vbp unit
+xpull3 out vbp vdda vdda sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ vbp unit
+xpull4 out vbp vdda vdda sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ vbp unit
 
 * Miller compensation with nulling resistor
-xrz out1 zero vss rppd w=1u l=23u $ 6 kohm, above 1/gm of the output stage so the zero sits in the left half plane
-xcc zero out cap_cmim w=36u l=36u $ 2 pF, bottom plate on the driven output
+xrz x zero vss rppd w=2u l=55u $ 7.2 kohm, above 1/gm of the driver at every corner, so the zero stays in the left half plane
+xcc zero out cap_cmim w=75u l=75u $ 8.4 pF, crossover 3.6 to 7.6 MHz under the replica pole near 25 MHz
 
 .ends gorkey_regulator_core
 
