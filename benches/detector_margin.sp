@@ -41,7 +41,7 @@ xcaphigh vmh 0 cap_cmim w=26u l=26u
 * blocks, the detector with its own bias, phase block and vddd header
 xpower vdd 0 pd clk vdda vddd bitn flagn bit flag rstn gorkey_power
 xmargin vdda vddd 0 iref pd msel laddertop ladderbottom vbn vbp vbpd gorkey_margin
-xphase vddd 0 vbn vbpd az az1 az2 az3 msw lat gorkey_phase
+xphase vddd 0 vbn az az1 az2 az3 msw lat gorkey_phase
 xdetector vddd 0 vbpd aout vmh vml az1 az2 az3 msw lat rstn flagn gorkey_detector
 xbittie bitn 0 bench 0 sg13g2_buf_1
 xflagload flagload flag bench 0 sg13g2_inv_1
@@ -49,7 +49,9 @@ xflagload flagload flag bench 0 sg13g2_inv_1
 * aout, held through autozero, then swept through both thresholds
 * Each evaluation jumps above both thresholds, ramps down through them and
 * back up. The falling and rising crossings bracket the chain delay, so
-* their mean is the threshold.
+* their mean is the threshold. The chains recover from saturation more
+* slowly on the rising crossing, so the mean reads about 0.5 mV above the
+* static threshold found by bisection at tt.
 vlevel level 0 0.6
 vshape shape 0 pwl(0 0
 + 3u 0 3.001u 45m 3.02u 45m 3.23u -45m 3.44u 45m 3.5u 45m 3.501u 0

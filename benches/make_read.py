@@ -100,7 +100,8 @@ def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
                   f"b{name} {name}_in 0 v=v(bench)*((1-v(opmode))*(v(phase)*v({name}_a)+(1-v(phase))*v({name}_b))+v({name}_op))",
                   f"xdrive_{name} {name} {name}_in bench 0 sg13g2_buf_2"]
     lines += ["",
-              "* Tighten the truncation error control, because ngspice's solution can turn to NaN at a comparator decision and never recover",
+              "* Tighten the truncation error control and hold the read's step to 5 ns, because ngspice's solution can turn to NaN",
+              "* at a comparator decision or phase-block edge and never recover (with a 10 ns step one die stopped at its first release)",
               ".option trtol=1",
               "",
               "* Macro, with kit inputs as the loads on bit and flag",
@@ -124,10 +125,10 @@ def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
                   f"tran 2n {ns(plan.static_stop(len(addresses) // 2))} 0 50n uic",
                   f"wrdata static{index}.txt v(xdut.aout) v(xdut.vin)",
                   "alter vopmode dc=0",
-                  f"tran 2n {ns(plan.stop(offset, len(addresses) // 2))} 0 10n uic",
+                  f"tran 2n {ns(plan.stop(offset, len(addresses) // 2))} 0 5n uic",
                   f"wrdata read{index}.txt v(bit) v(flag) v(rstn) v(xdut.aout) v(xdut.vin) v(xdut.vdda) v(xdut.vddd) vsup#branch vpin#branch",
                   f'echo "transient {index} done"']
-    lines += [".endc", ".end"]
+    lines += ["", "* Report the cost of the run", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

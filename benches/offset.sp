@@ -31,21 +31,17 @@ xdrivemsel msel 0 bench 0 sg13g2_buf_2
 * blocks, the extractor with its own bias, phase block and vddd header
 xpower vdd 0 pd clk vdda vddd bitn flagn bit flag rstn gorkey_power
 xmargin vdda vddd 0 iref pd msel vmh vml vbn vbp vbpd gorkey_margin
-xphase vddd 0 vbn vbpd az az1 az2 az3 msw lat gorkey_phase
+xphase vddd 0 vbn az az1 az2 az3 msw lat gorkey_phase
 xextractor vddd 0 vbpd aout az1 az2 az3 lat rstn bitn gorkey_extractor
 xflagtie flagn 0 bench 0 sg13g2_buf_1
 xbitload bitload bit bench 0 sg13g2_inv_1
 
-* aout, held, then stepped or ramped
-* vmode 0 steps aout by vstep at 3 us. vmode 1 jumps it to +4 mV, ramps it
-* down to -4 mV and back up, so the mean of the two crossings cancels the
-* comparator delay. The source resistance is the array's.
+* aout, held, then stepped by vstep at 3 us
+* The source resistance is the array's.
 vlevel level 0 0.6
 vstep stepsize 0 0
-vmode mode 0 0
 vunit unit 0 pwl(0 0 3u 0 3.001u 1)
-vramp ramp 0 pwl(0 0 3u 0 3.001u 4m 3.02u 4m 3.23u -4m 3.44u 4m)
-baout aoutsource 0 v = v(level) + (1 - v(mode)) * v(stepsize) * v(unit) + v(mode) * v(ramp)
+baout aoutsource 0 v = v(level) + v(stepsize) * v(unit)
 raout aoutsource aout 100k
 cwire aout 0 100f
 
@@ -54,23 +50,17 @@ cwire aout 0 100f
 .option trtol=1
 
 .control
-save v(vdd) v(level) v(aout) v(aoutsource) v(bit) v(bitn) v(xextractor.out3) v(ramp)
-
-* find the crossing on the ramp
-alter vmode dc = 1
-tran 2n 3.6u 0 2n uic
-let halfrail = v(vdd)[0] / 2
-meas tran ramp_fall find v(aout) when v(xextractor.out3)=$&halfrail cross=1 from=3.02u to=3.23u
-meas tran ramp_rise find v(aout) when v(xextractor.out3)=$&halfrail cross=1 from=3.23u to=3.44u
-let next = 1e3 * ((ramp_fall + ramp_rise) / 2 - v(level)[0])
-set ramp_mv = "$&next"
-alter vmode dc = 0
+save v(vdd) v(aout) v(bit) v(bitn)
 
 * bisect on the step, one autozero and evaluate cycle each
-* Values are kept in shell variables because every run opens a new plot.
+* The step is latched as the second address of a pair would be, so the
+* figure is the static offset at read timing. A ramp through the threshold
+* reads the chain's recovery from saturation as well, which differs between
+* the two directions, so no ramp is used. Values are kept in shell variables
+* because every run opens a new plot.
 set lower = -4m
 set upper = 4m
-repeat 7
+repeat 9
   let next = ($lower + $upper) / 2
   set middle = "$&next"
   alter vstep dc = $middle
@@ -85,10 +75,7 @@ end
 let signed_mv = 1e3 * ($lower + $upper) / 2
 let offset_mv = abs(signed_mv)
 let offset_sign = 2 * (signed_mv ge 0) - 1
-let disagreement_mv = abs(signed_mv - $ramp_mv)
 echo "offset_mv = $&offset_mv"
 echo "offset_sign = $&offset_sign"
-echo "ramp_offset_mv = $ramp_mv"
-echo "disagreement_mv = $&disagreement_mv"
 .endc
 .end

@@ -43,7 +43,7 @@ xdrivea5 a5 a1source bench 0 sg13g2_buf_2
 * blocks under test, fed and loaded as in the macro
 xpower vdd 0 pd clk vdda vddd bitn flagn bit flag rstn gorkey_power
 xmargin vdda vddd 0 iref pd msel vmh vml vbn vbp vbpd gorkey_margin
-xphase vddd 0 vbn vbpd az az1 az2 az3 msw lat gorkey_phase
+xphase vddd 0 vbn az az1 az2 az3 msw lat gorkey_phase
 xextractor vddd 0 vbpd aout az1 az2 az3 lat rstn bitn gorkey_extractor
 xdetector vddd 0 vbpd aout vmh vml az1 az2 az3 msw lat rstn flagn gorkey_detector
 xcolumns vddd 0 a0 a1 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15

@@ -32,6 +32,13 @@ Margin mismatch
    The margin had a 2% sigma from 2u/4u nMOS units in weak inversion and a single vbp diode. The units are now 2u/16u
    with two vbp diode units, for a 1% sigma.
 
+Mirror length outside the model range
+   The 2u/16u mirror units were longer than the 10 um that the kit's MOS model covers. Each unit is now two 2u/8u
+   devices in series, with the same gate area. The unit currents and the margin move by under 0.2% at tt, ss and ff,
+   the margin spread is 1.2% sigma over 10 mismatch samples, and the reference pin draws 2.6 nA in power-down at ff
+   (2.5 nA before).
+
+
 Process regulator
 -----------------
 
@@ -48,6 +55,41 @@ False plateau in the loop gain
 Gain margin on the wrong side of crossover
    The gain-margin search picked a point below crossover, because comparing the complex frequency vector gave an empty
    mask. The search now compares real(frequency).
+
+Input pair headroom at ss
+   At ss, -40 C and 1.08 V the nMOS input pair had 66 to 80 mV of Vds, 36 mV short of its saturation voltage, because
+   its drain sat one pMOS mirror Vgs below vdda while vin was near 0.81 V. Over 8 mismatch samples it lay 9 to 81 mV
+   short. A pMOS pair was no cure, since vin plus a pMOS Vgs exceeds 1.08 V at that corner. The pair now folds into pMOS
+   current sources held 0.35 V below vdda by a cascode bias branch, with an nMOS mirror under pMOS cascodes. Its Vds is
+   237 mV above its saturation voltage at ss (200 mV at worst over 8 mismatch samples) and 169 mV at ss
+   and 125 C (loop bench).
+
+Offset from the degenerated pair
+   The 200 kohm rppd between the split tails gave the pair a gm near 9 uS, so every nA of tail or mirror mismatch became
+   about 0.1 mV of input offset. The loop bench over 8 mismatch samples gave 22 mV sigma at tt and 32 mV at ss. The
+   degeneration is gone, the pair has one tail, and every device whose mismatch reaches the input is large (pair 4u/8u,
+   folding sources 16u/4u, mirror 4u/8u). The hand estimate from the kit's mismatch coefficients is 1.6 mV sigma, and
+   the same 8 samples give 1.4 mV at tt and 1.5 mV at ss. vin then lies within 0.15 mV sigma of the replica's own trip
+   point.
+
+Miller zero without degeneration
+   Without degeneration the pair gm is 20 to 31 uS, and the replica gain multiplies it by about 10, which is as large
+   as the driver gm. The right-half-plane zero of the Miller capacitor fell below crossover, and with a 5 kohm nulling
+   resistor the gain margin at ff was below 0 dB. A wider driver raised its gm but set x below the mirror diode and gave
+   6 to 18 mV of systematic offset at ff. The driver now has the mirror's current density (8u/2u at 20 uA), the nulling
+   resistor is 7.2 kohm, above 1/gm of the driver at every corner, and Cc is 8.4 pF.
+
+Start-up slew
+   With the tail halved to 2.5 uA and Cc at 7.4 pF, vin slewed at 0.3 V/us once the driver turned on, and settled
+   1.8 us after pd fell at ss. The tail is one vbn unit again (5 uA), which gives about 0.6 V/us, and start-up takes
+   0.74 to 0.97 us at tt, ss and ff.
+
+Cascode bias sink at ss
+   With 0.3 V across the folding sources, the sources had only 45 mV of Vds above saturation at ff, 1.08 V and 125 C,
+   and a larger drop left the stacked bias sink without Vds at ss. The bias branch now runs 5 uA through one vbn unit,
+   70 kohm and a 16u/1u diode, and the cascodes are 8u/1u. The sources keep 96 mV at that crossing and the sink 18 mV at
+   ss.
+
 
 Comparators and phase block
 ---------------------------
@@ -69,6 +111,85 @@ Threshold bench trip point
 Missed threshold crossings
    aout lags the driving gate by 60 to 100 ns and rises more slowly than it falls at ss, so the threshold ramp missed
    crossings. The bench uses larger excursions, a hold before the ramp and an earlier second address.
+
+Stage 1 release step
+   Releasing stage 1 stepped gate1 by about -1 mV at ff, because only the nMOS of the transmission-gate switch has a
+   channel at the 0.31 V trip point, so the pMOS charge that should cancel it is missing. The stage 1 switch is now
+   an nMOS T switch with a dummy on gate1 that turns on an inverter delay after the inner switch turns off. A
+   half-size dummy did not cancel, because the small middle node of the T sends most of the inner switch's charge to
+   gate1: with the inner switch at 0.3 um the release step was -0.33, +0.34 and -1.95 mV at tt, ss and ff for a
+   0.15 um dummy and +1.14, +1.40 and +0.03 mV for a 0.21 um dummy (no mismatch). The share that reaches gate1 grows
+   with the switch overdrive, so no single dummy width cancels it at every corner. The dummy is 0.18 um, which
+   leaves about 1 mV at gate1 at ss and ff. A slowed edge on the inner switch made the spread worse and was dropped.
+
+Stage 1 leakage at 125 C
+   The floating stage 1 gates drifted at 125 C. An operating point of the switch devices at ff and 125 C showed
+   14 pA into gate1 from the pMOS switch at balance (117 pA with out1 high) and 1.2 nA of subthreshold current
+   through the off nMOS switch once out1 falls to 0 V. The T switch parks its middle node on a trip point replica
+   while the stage evaluates, so the inner switch sees only the signal across it (0.16 pA at balance, 1.4 pA at
+   60 mV), and no pMOS sits on gate1. The dummy adds 2.2 pA of gate current at ff. Switching the margin on the
+   second address's edge was not needed for leakage and would have needed clk in the phase block.
+
+Flag reads valid without a bias
+   With iref missing, az3 stays high, both NORs are forced low and their XOR read valid. The detector now squares
+   each chain on two rails that autozero forces low, and a pair reads valid only when both chains give the same
+   decision. The flag flop is cleared by rstn and by a bias sense (a vbp unit against a weak sink), and it stores
+   the valid bit, so a cleared flop reads flag 1. The extractor's flop is cleared by rstn, so bit reads 0 until
+   the first pair is latched.
+
+Threshold bench operating point at ss
+   The trip-point search by operating points failed to converge on one die at ss. The bench now holds the driven
+   cell at its own trip point with a slow bench servo during the first microsecond of the transient, then freezes
+   it, so no operating point is needed.
+
+Offset from the phase block's ramp on vbp
+   Every chain kept a systematic offset of about +0.7 mV (extractor 0.72 mV at tt, detector thresholds 0.6 to
+   0.75 mV high at tt, found by bisection). The stage outputs drifted by about 10 mV for 300 ns after release while
+   their gates held still. The cause was the phase block's first ramp, charged by a vbp unit on the comparators' bias
+   line. At the end of each ramp that unit slid into triode, and its gate charge moved vbpd by about 1 mV just as the
+   stages released, so the staggered autozero stored the disturbed levels. With the ramp's bias taken from a separate
+   line the drift vanished. The ramp is now charged by an unstarved pMOS, so the phase block draws nothing from vbp.
+   The extractor offset is now 0.03 mV at tt, 0.008 mV at ss and 0.23 to 0.24 mV at ff (offset bench, 2 samples),
+   and the detector threshold errors fell to 0.61, 0.63 and 0.93 mV (detector_margin bench, tt, ss and ff).
+
+Stage 1 release step
+   The stage 1 release step changes by several millivolts with the dummy width and the corner, but it does not reach
+   the offset. Stage 2 is still in autozero when stage 1 releases and stores the step. The extractor offset was the
+   same (0.69 to 0.75 mV, tt, sample 2) with a 0.15 um and a 0.18 um dummy, and with a T switch in stage 2. The dummy
+   stays at 0.18 um.
+
+Detector thresholds shrinking at 125 C
+   At ff both detector thresholds came out 7 to 9 percent below the applied margin (5.4 mV error at the 50 mV
+   margin). The margin step drives stage 2 of each chain to a rail for the whole evaluation, and the stage 2
+   transmission gate then leaks through its nMOS (Vgs near 0, Vds up to 0.6 V). Its gate drifted by 10 mV/us at the
+   25 mV margin and 24 mV/us at 50 mV, so the loss grew with the margin and looked like a gain error. At ff and 27 C
+   the gain error was gone. Stage 2 of both chains now has the stage 1 T switch, parked on the same trip point
+   replica, and the ff error is 0.93 mV.
+
+Threshold ramp reads high
+   The detector bench takes each threshold as the mean of a falling and a rising crossing of a ramp. The chains
+   recover from saturation more slowly on the rising crossing, so the mean reads about 0.4 to 0.5 mV above the static
+   threshold found by bisection at tt (25.5 mV against 25.0 to 25.2 mV at the 25 mV margin), also with a ramp three
+   times slower. The bench keeps the ramp, because a bisection of four thresholds would cost about 15 CPU minutes a
+   corner, and its error is on the safe side of the limit.
+
+Well tie of the second T stage
+   The first drawing of the detector with a T switch in stage 2 failed NBL.b at two places, because the well taps of
+   stages 2 and 3 faced each other 1.5 um apart. Stage 2 now has no tap of its own and shares stage 3's.
+
+Settling with the T switches
+   The former settle bench at ss gave 0.0066 and 0.0035 mV (samples 1 and 2) with the reworked comparators, the same
+   as before the rework, so the 1.79 mV reported for this corner was not reproduced. The bench now scans 16 cells,
+   one in every row and every column, and steps between the highest and lowest of them while the chains evaluate. It
+   compares the value 0.4 us after each step with the value 1.45 us after it. At ss the steps are 562 and 357 mV and
+   the error is 0.0018 and 0.0010 mV.
+
+Time step failure in the settle bench
+   With the chains evaluating, the settle bench stopped with 'timestep too small' at 2.52 and 2.55 us of its step
+   run at ss (both samples), as the chains were released. The step run now tightens the truncation error control
+   (trtol=1) as the other comparator benches do. The scan run, in which the chains stay in autozero, keeps the
+   default, because with trtol=1 the whole bench took over 10 CPU minutes at ss.
+
 
 Inverter array
 --------------
@@ -134,4 +255,47 @@ Time step failures at comparator decisions
    case). Single PSP devices driven over plus and minus 1000 V in transient gave no NaN, and the model and ngspice
    perform invalid floating-point operations routinely, so trapping the first NaN pointed nowhere. The cause is not
    found. Tightening the truncation error control (trtol=1) lets most runs pass at about 1.5 times the CPU time, so
-   the read, threshold and comparator decks carry it. It is listed in signoff/pending as a workaround, not a cure.
+   the read, threshold and comparator decks carry it. With the reworked comparators and regulator one tt die of the
+   read still stopped at its first az1 release (5.01 us), and ran through with 0 errors once the read's step was held
+   to 5 ns (36 CPU minutes) or 2 ns (40 CPU minutes), so the read holds it to 5 ns. Both are listed in signoff/pending
+   as workarounds, not a cure.
+
+Comparator layouts
+------------------
+
+These notes come from the drawn checks of signoff (``--only drc,lvs,pex``) on build/layout/gorkey_extractor.gds and
+build/layout/gorkey_detector.gds, run by hand while the layout scripts were debugged.
+
+Row well over the kit cells
+   The flop showed NW.d and NW.e errors, and LVS lost two of its nMOS. A single NWell box drawn along the standard
+   cell row filled the notches in the kit cells' own wells and covered nMOS channels. The row well is gone. Each kit
+   cell keeps its own well, and cells either abut or stand more than NW.b (0.62 um) apart.
+
+Split pSD between the load and its switch
+   pSD.b failed between the load pMOS and the pMOS switch beside it, whose implants were 0.16 um apart. One pSD box
+   now covers both.
+
+Second nBuLay beside the first stage
+   The replica's own ntap1 put its nBuLay 0.42 um from the stage's, against NBL.b (1.5 um). The replica shares the
+   stage's well tie.
+
+Stacked pins of the NOR
+   In the detector az3 was shorted to the NOR outputs, because pin B of sg13g2_nor2_1 lies right under pin Y and both
+   rose on Metal2 at the same x. A pin with another pin right above it now steps aside on Metal3 before it rises.
+
+Standard cell risers across the channel
+   az1n and az2n were shorted where the az2n drop from a stage and the riser from the az1n inverter used the same x
+   on Metal2. The risers from the standard cells now run on Metal4, which nothing else uses in the channel.
+
+Vias off their size
+   Via1 and Via2 came out 0.185 or 0.195 um wide (V1.a, V2.a), because each edge was rounded to the 5 nm grid on its
+   own. A via centre is now rounded first.
+
+Unit capacitors off grid
+   The unit capacitor of the detector is 2.875 um square, so its centre lines fall off the 5 nm grid, and the dummy
+   straps failed the off-grid rules of TopMetal1 and TopVia1. Every drawn box is rounded to the grid.
+
+Dummy capacitors
+   A dummy unit with a floating top plate would be an extra capacitor in LVS. Each dummy has its top plate joined to
+   its own bottom plate through a Metal5 tab and a TopVia1, and both are tied to vss, so LVS drops it as a shorted
+   dummy.

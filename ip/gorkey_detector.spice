@@ -13,7 +13,7 @@ xaz2n az2n az2 vddd vss sg13g2_inv_1
 xaz3n az3n az3 vddd vss sg13g2_inv_1
 xmswn mswn msw vddd vss sg13g2_inv_1
 
-* trip point replica for the stage 1 switches of both chains
+* trip point replica for the stage 1 and 2 switches of both chains
 xnt trip trip vss vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ copy of the stage 1 input device
 xpt trip vbp vddd vddd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of the stage 1 load
 
@@ -43,11 +43,17 @@ xsu1bp outu1 az1n midu1 vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=
 xsu1c midu1 az1n trip vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ parks the middle node, carries only leakage
 
 * up chain stage 2
+* Stage 2 also gets the T switch. The margin drives it far off its trip
+* point for the whole evaluation, and a plain transmission gate there leaks
+* enough at 125 C to shrink both thresholds by about 9 percent.
 xcu3 gateu2 outu1 cap_cmim w=4.1u l=4.1u $ 25 fF, light load on stage 1
 xnu2 outu2 gateu2 vss vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ as stage 1
 xpu2 outu2 vbp vddd vddd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ one 5 uA unit
-xsu2n outu2 az2 gateu2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ minimum, least injected charge
-xsu2p outu2 az2n gateu2 vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ same area as the nMOS
+xsu2a midu2 az2 gateu2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ inner switch, as in stage 1
+xsu2d gateu2 az2n gateu2 vss sg13_lv_nmos w=0.18u l=0.13u ad=0.0522p as=0.0522p pd=0.94u ps=0.94u $ dummy, as in stage 1
+xsu2bn outu2 az2 midu2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ outer switch
+xsu2bp outu2 az2n midu2 vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ helps the outer switch where the trip point is high
+xsu2c midu2 az2n trip vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ parks the middle node, carries only leakage
 
 * up chain stage 3
 xcu4 gateu3 outu2 cap_cmim w=4.1u l=4.1u $ 25 fF, light load on stage 2
@@ -71,8 +77,11 @@ xsd1c midd1 az1n trip vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=
 xcd3 gated2 outd1 cap_cmim w=4.1u l=4.1u $ 25 fF, light load on stage 1
 xnd2 outd2 gated2 vss vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ as stage 1
 xpd2 outd2 vbp vddd vddd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ one 5 uA unit
-xsd2n outd2 az2 gated2 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ minimum, least injected charge
-xsd2p outd2 az2n gated2 vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ same area as the nMOS
+xsd2a midd2 az2 gated2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ inner switch, as in stage 1
+xsd2d gated2 az2n gated2 vss sg13_lv_nmos w=0.18u l=0.13u ad=0.0522p as=0.0522p pd=0.94u ps=0.94u $ dummy, as in stage 1
+xsd2bn outd2 az2 midd2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ outer switch
+xsd2bp outd2 az2n midd2 vddd sg13_lv_pmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ helps the outer switch where the trip point is high
+xsd2c midd2 az2n trip vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ parks the middle node, carries only leakage
 
 * down chain stage 3
 xcd4 gated3 outd2 cap_cmim w=4.1u l=4.1u $ 25 fF, light load on stage 2

@@ -23,7 +23,8 @@ xpt trip vbp vddd vddd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58
 * 125 C. A pMOS has no channel at the trip point, so none sits on gate1.
 * The dummy is wider than half of xs1a because the small middle node sends
 * most of the xs1a charge to gate1. Its width balances the release step at
-* tt, ss and ff to within about 1 mV.
+* tt, ss and ff to within about 2 mV. What is left does not reach the offset,
+* because stage 2 is still in autozero when stage 1 releases and stores it.
 xc1 gate1 aout cap_cmim w=5.75u l=5.75u $ 50 fF, the largest C1 allowed, for the least attenuation
 xn1 out1 gate1 vss vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ gain about 20 against the unit load, small gate
 xp1 out1 vbp vddd vddd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ one 5 uA unit

@@ -1,13 +1,16 @@
 * gorkey phase generator
-.subckt gorkey_phase vddd vss vbn vbp az az1 az2 az3 msw lat
+.subckt gorkey_phase vddd vss vbn az az1 az2 az3 msw lat
 
 * square the sequencer input
 xazb azb az vddd vss sg13g2_inv_1
 xazi azi azb vddd vss sg13g2_inv_1
 
-* delay az on both edges
-xp0s source0p vbp vddd vddd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ one 5 uA unit charges the ramp
-xp0w ramp0 azi source0p vddd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ switch, drop small against the unit
+* delay the rising edge of az
+* The ramp is charged by an unstarved pMOS and never by a vbp unit. vbp is
+* the comparators' load bias, and a unit that slid into triode at the end of
+* each ramp pulled it by about 1 mV for a few hundred ns just as the stages
+* released, which left 0.7 mV of offset in every chain.
+xp0w ramp0 azi vddd vddd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ unstarved, so stage 1 releases as az falls
 xn0w ramp0 azi source0n vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ switch, drop small against the unit
 xn0s source0n vbn vss vss sg13_lv_nmos w=1u l=2u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ one 5 uA unit discharges the ramp
 xc0 vss ramp0 cap_cmim w=10.5u l=10.5u $ 165 fF sets about 22 ns at 5 uA

@@ -38,7 +38,7 @@ xcas1 dio vcp fold1 vdda sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=1
 xcas2 x vcp fold2 vdda sg13_lv_pmos w=8u l=1u ad=2.32p as=2.32p pd=16.58u ps=16.58u $ matches xcas1
 
 * mirror
-xmir1 dio dio vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ about 0.9 mV at the input, and a Vgs that leaves the cascodes 0.18 V at ss
+xmir1 dio dio vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ about 0.9 mV at the input, and a Vgs that leaves the cascodes 0.23 V above saturation at ss
 xmir2 x dio vss vss sg13_lv_nmos w=4u l=8u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ matches xmir1
 
 * cascode bias

@@ -15,8 +15,8 @@ AXIS = 46.0
 REPLICA = -0.84
 TEE = 9.0
 MARGIN_SWITCHES = (10.0, 12.0)
-SECOND = 15.0
-PITCH = 8.5
+SECOND = 22.0
+THIRD = 23.5
 BIAS = 29.5
 
 # Heights, in um
@@ -176,24 +176,37 @@ def chain(sign, letter, inputs):
     found, trip = stage.tee(canvas, first, AXIS + sign * TEE, mirror)
     spines = [found]
     margin = margin_switches(sign, inputs)
-    for number in (2, 3):
-        edge = AXIS + sign * (SECOND + (number - 2) * PITCH)
-        parts = {"amplifier": rows[f"xn{letter}{number}"], "load": rows[f"xp{letter}{number}"],
-                 "switch_n": rows[f"xs{letter}{number}n"], "switch_p": rows[f"xs{letter}{number}p"]}
-        spines.append(stage.pair(canvas, parts, edge, sign < 0, out_down=number == 3))
+
+    # Draw stage 2 as a second T switch stage, facing the axis
+    # Its well is tied by stage 3's tap, because a tap of its own would put two nBuLay closer than NBL.b allows.
+    second = {"amplifier": rows[f"xn{letter}2"], "load": rows[f"xp{letter}2"], "outer_n": rows[f"xs{letter}2bn"],
+              "outer_p": rows[f"xs{letter}2bp"], "inner": rows[f"xs{letter}2a"], "dummy": rows[f"xs{letter}2d"],
+              "park": rows[f"xs{letter}2c"]}
+    found, second_trip = stage.tee(canvas, second, AXIS + sign * SECOND, mirror, well_tie=False)
+    spines.append(found)
+    parts = {"amplifier": rows[f"xn{letter}3"], "load": rows[f"xp{letter}3"],
+             "switch_n": rows[f"xs{letter}3n"], "switch_p": rows[f"xs{letter}3p"]}
+    spines.append(stage.pair(canvas, parts, AXIS + sign * THIRD, sign < 0, out_down=True))
     for number, found in enumerate(spines, 1):
         drop(f"az{number}", found.az, stage.GATE_PAD)
         drop(f"az{number}n", found.azn, stage.PMOS_GATE_PAD)
 
-    # Park the middle node on the shared trip point
+    # Park both middle nodes on the shared trip point
     canvas.wire("Metal1", [trip, (trip[0], TRIP), (AXIS, TRIP)], stage.WIRE)
+    canvas.wire("Metal1", [second_trip, (second_trip[0], TRIP)], stage.WIRE)
+    canvas.stack(second_trip[0], TRIP, "Metal1", "Metal3")
+    canvas.wire("Metal3", [(second_trip[0], TRIP), (AXIS, TRIP)], stage.SPINE)
 
-    # Couple stages 2 and 3 through single capacitors
+    # Couple stages 2 and 3 through single capacitors, stage 2's centred on its gate spine
     for number, capacitor in ((2, f"xc{letter}3"), (3, f"xc{letter}4")):
         found, source = spines[number - 1], spines[number - 2]
-        edge = AXIS + sign * (SECOND + (number - 2) * PITCH)
         size = float(rows[capacitor][2]["w"].rstrip("u"))
-        mim = canvas.mim(rows[capacitor], edge + 1.0 if sign > 0 else edge - 1.0 - size, CAPS)
+        if number == 2:
+            left = found.gate - size / 2
+        else:
+            edge = AXIS + sign * THIRD
+            left = edge + 1.0 if sign > 0 else edge - 1.0 - size
+        mim = canvas.mim(rows[capacitor], left, CAPS)
         canvas.wire("Metal2", [(found.gate, found.gate_top), (found.gate, GATE_LANDING)], stage.SPINE)
         canvas.stack(found.gate, GATE_LANDING, "Metal2", "Metal5")
         canvas.top_plate(mim, found.gate, GATE_LANDING)
@@ -223,6 +236,7 @@ down, down_aout = chain(1, "d", [("xmd1n", "xmd1p"), ("xmd2n", "xmd2p")])
 
 # Draw the shared trip point replica on the axis
 replica = stage.Stage(canvas, rows["xnt"], rows["xpt"], AXIS + REPLICA)
+canvas.stack(AXIS, TRIP, "Metal1", "Metal3")
 drain_n, drain_p = replica.strip(replica.amplifier, "inner"), replica.strip(replica.load, "inner")
 canvas.box("Metal1", drain_n.left, drain_n.top - 0.1, drain_n.right, TRIP)
 canvas.wire("Metal1", [(drain_p.center().x, drain_p.bottom + 0.1), (drain_p.center().x, TRIP)], 0.16)
@@ -317,7 +331,7 @@ west, east = 2 * AXIS - unit_left(1, 5) - unit - 4.0, decap.left
 vss_y = sum(stage.VSS_RAIL) / 2
 canvas.box("Metal1", west, stage.VSS_RAIL[0], east, stage.VSS_RAIL[1])
 canvas.box("Metal1", west, stage.VDDD_RAIL[0], east, stage.VDDD_RAIL[1])
-canvas.box("NWell", AXIS - SECOND - PITCH - stage.WIDTH - 0.4, stage.NWELL[0], AXIS + BIAS + 2.4, stage.NWELL[1])
+canvas.box("NWell", AXIS - THIRD - stage.WIDTH - 0.4, stage.NWELL[0], AXIS + BIAS + 2.4, stage.NWELL[1])
 canvas.box("Metal1", west, STDCELL_ROW - 0.22, east, STDCELL_ROW + 0.22)
 canvas.box("Metal1", west, STDCELL_ROW + draw.ROW_HEIGHT - 0.22, east, STDCELL_ROW + draw.ROW_HEIGHT + 0.22)
 for strap, low, high in ((west + 0.4, STDCELL_ROW, vss_y), (west + 1.2, STDCELL_ROW + draw.ROW_HEIGHT, rail_y)):

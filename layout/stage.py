@@ -148,14 +148,14 @@ def pair(canvas, rows, edge, mirror=False, out_down=False):
     return Spines(out=out_spine, gate=gate_spine, az=az[0], azn=azn_spine, vbp=stage.vbp, out_low=level_n, gate_top=level_p)
 
 
-def tee(canvas, rows, edge, mirror=False):
+def tee(canvas, rows, edge, mirror=False, well_tie=True):
     """A stage autozeroed through a T switch whose middle is parked on a trip point replica.
 
     rows holds the amplifier and load, the outer switches outer_n and outer_p, the inner
     switch inner, its dummy, the parking switch park and, where the stage has its own,
     the replica's replica_n and replica_p. Returns the spines and the parking end on trip.
     """
-    stage = Stage(canvas, rows["amplifier"], rows["load"], edge, mirror)
+    stage = Stage(canvas, rows["amplifier"], rows["load"], edge, mirror, well_tie)
     at, strip = stage.at, stage.strip
     outer_n = canvas.mos(rows["outer_n"], at(2.2), SWITCH_ROW, mirror)
     inner = canvas.mos(rows["inner"], at(3.5), SWITCH_ROW, mirror)

@@ -54,7 +54,7 @@ A typical read run, one read of 16 pairs with its quasi-static run of the 32 add
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this workplace, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs `signoff`, the sign-off command of this workplace, together with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with the `klayout` module (the layout scripts and the rule check). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 ## Use
 
@@ -70,6 +70,14 @@ Run the tests, the same command that CI runs:
 make test
 ```
 
-`make reread` enrols at 1.2 V and 27 C and re-reads at the four supply and temperature extremes, and `make resolution` reads each die's closest pair above 2 mV. Both take hours of CPU and are not part of CI.
+`make test` checks that the generated read benches are current, runs the tests of the measurement and layout code (pytest), draws the extractor and detector layouts and measures LU.b and the wide-metal spacings on them (`make rules`), and then runs `signoff run` on every configuration in signoff/. CI then prints signoff/pending, the CPU time of every ngspice run and, for the decks that end with `rusage all`, the Newton iterations an accepted point and the rejected share (tools/run_cost.py).
 
-`make test` checks that the generated read benches are current, runs the tests of the measurement code (pytest), and then `signoff run` on every configuration in signoff/.
+`make layout` writes the GDS of both drawn blocks under build/layout, and `make pictures` redraws doc/extractor_layout.png and doc/detector_layout.png from it. GDS is never committed.
+
+These targets take hours of CPU and are not part of CI:
+
+| Target | What it runs |
+|---|---|
+| `make reread` | enrolment at 1.2 V and 27 C with four re-reads at the supply and temperature extremes, at tt, ss and ff |
+| `make dies` | the read on six more dies at tt |
+| `make resolution` | each die's closest pair above 2 mV |
