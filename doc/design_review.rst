@@ -116,13 +116,17 @@ Findings
        the second address 0.08 us after msw where a read waits 0.43 us.
      - serious
      - The stage-1 switch is an nMOS T switch whose middle node is parked on a trip-point replica while the stage
-       evaluates, and no pMOS sits on the gate. The threshold bench is timed as a read.
-     - threshold bench (row flag_threshold) with read timing, and the offset bench (row extractor_offset) at ff.
+       evaluates, and no pMOS sits on the gate. The detector's stage 2, which the margin drives to a rail for the
+       whole evaluation, has the same switch. The threshold bench is timed as a read.
+     - threshold bench (row flag_threshold) with read timing, offset bench (row extractor_offset) and
+       detector_margin bench (own row detector_margin, 1.5 mV) at ff.
    * - 14
      - The stage-1 charge injection does not cancel. At ff release stepped the extractor's gate1 by about -1.1 mV,
        1.3 mV at aout, while pairs of railed cells differ by under 1 mV.
      - serious
-     - A dummy on the gate node turns on an inverter delay after the inner switch of the T turns off.
+     - A dummy on the gate node turns on an inverter delay after the inner switch of the T turns off. The step that
+       remains is stored by stage 2, which is still in autozero. The offset that was left came from the phase
+       block's ramp on vbp, which now has an unstarved pMOS of its own.
      - offset bench, own row extractor_offset (1 mV at tt, ss and ff with 2 samples), also on the extracted layout.
    * - 15
      - The outputs were not fail-safe. Without iref the phase block stops, az1 to az3 stay high, and the flag read
@@ -135,15 +139,19 @@ Findings
      - The static reference shared the read's settling error, because each static sample was taken near the end of a
        0.5 us hold in the challenge's own order, and settle_err_mv compared with a point only 90 ns later.
      - moderate
-     - Not fixed yet. The static reference must come from a DC solution or from holds of at least five time constants
-       in another order, and the settling row must run at every corner.
-     - listed in signoff/pending (static_reference, settling_all_corners).
+     - The settle bench now steps between the highest and lowest of 16 cells with the chains evaluating, compares with
+       the value after more than ten time constants, and runs at tt, ss and ff. The read's static reference is not
+       changed yet.
+     - settle bench (row aout_settling at tt, ss and ff). The static reference is listed in signoff/pending
+       (static_reference).
    * - 17
      - At ss the regulator's nMOS input pair had 66 to 80 mV of Vds, the 200 kohm degeneration turned mismatch into 20
        to 35 mV sigma of input offset, and the margin mirrors were L 16 um, outside the model's range.
      - serious
-     - See the regulator notes in the design notes.
-     - loop bench prints pair_vds_margin_mv at every corner. margin bench at every corner.
+     - The nMOS pair folds into cascoded pMOS sources held 0.35 V below vdda, the degeneration is gone and every
+       device whose mismatch reaches the input is large. The margin mirror units are two 2u/8u devices in series.
+     - loop bench, own rows regulator_headroom (pair_vds_margin_mv at least 50 mV, every corner, 2 samples) and
+       regulator_offset (at most 3 mV sigma over 8 samples at tt and ss). margin bench at every corner.
    * - 18
      - Coverage was misstated. make reread ran only tt, and the read printed vdda steps of 62 to 138 uV against the
        plan's 30 uV with no open item.

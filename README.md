@@ -2,7 +2,7 @@
 
 gorkey is a silicon fingerprint macro on IHP SG13G2 for automotive control units. A vehicle gateway sends it a challenge of 32 cell addresses, and it answers with 16 bits and 16 reliability flags that are set by the threshold mismatch of minimum-size sg13_lv nMOS devices. The macro wakes from power-down, reads one challenge and sleeps again.
 
-The core is a 16 x 16 array of inverting gain stages, each a minimum nMOS (W 0.15 um, L 0.13 um) against a pMOS current-source row load, reached through a column transmission gate. A process regulator drives the common input vin until a six-cell replica's output equals vin, which holds every cell near its trip point. The output of the selected cell, aout, is displaced from the trip point by the cell's own threshold offset times the stage gain. Each pair of addresses gives a bit, the sign of aout(second) - aout(first), from an autozeroed three-stage comparator, and a flag, set when the difference lies inside the 25 or 50 mV margin, from a pair of autozeroed chains offset by plus and minus the margin. The approach follows the process regulator, bit extractor and detector of "CMOS Unclonable System for Secure Authentication Based on Device Variability" (D. Puntin, S. Stanzione, G. Iannaccone), section II, with current-source loads and a replica held at input equals output.
+The core is a 16 x 16 array of inverting gain stages, each a minimum nMOS (W 0.15 um, L 0.13 um) against a pMOS current-source row load, reached through a column transmission gate. A process regulator drives the common input vin until a six-cell replica's output equals vin, which holds every cell near its trip point. The output of the selected cell, aout, is displaced from the trip point by the cell's own threshold offset times the stage gain. Each pair of addresses gives a bit, the sign of aout(second) - aout(first), from an autozeroed three-stage comparator, and a flag, set when the difference lies inside the 25 or 50 mV margin, from a pair of autozeroed chains offset by plus and minus the margin. The regulator is a folded-cascode amplifier with Miller compensation, whose nMOS input pair keeps more than 0.2 V of Vds above saturation at ss and whose input offset is about 1.5 mV sigma. Each comparator stage autozeroes through an nMOS T switch whose middle node is parked on a trip-point replica, with a dummy on the gate node, so the held gates neither leak at 125 C nor keep the release step. The flag is fail-safe: it reads 1 from reset until the first latch, whenever iref is missing, and for every pair in which the two detector chains did not both decide. The extractor and the detector are drawn by klayout.db scripts under layout/. The approach follows the process regulator, bit extractor and detector of "CMOS Unclonable System for Secure Authentication Based on Device Variability" (D. Puntin, S. Stanzione, G. Iannaccone), section II, with current-source loads and a replica held at input equals output.
 
 ```
  vdd ─┬─[power: hv pMOS headers, decap, pd buffer, reset synchroniser, isolation]─ vdda, vddd
@@ -33,24 +33,35 @@ A read runs at 1 MHz, two cycles a pair. az changes on rising clk edges and the 
 
 ## Results
 
-All figures below come from schematic simulations in ngspice with the kit's models, with two mismatch samples where the row has samples and 30 for the flag threshold. They were made by one run of `.ci/run` (`signoff run signoff/gorkey.toml`) on a fresh clone of this design, which ended in SIGNOFF OPEN. Rows that are not met stand in signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a fresh clone of this design (the CI run of this release), from schematic simulations in ngspice with the kit's models, except where the table says extracted layout. Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function_typical, function (errors) | 0 | 0 in both samples | no figure, ngspice stops | 0 in both samples | read |
-| wake (us) | at most 5 | 3.998 to 3.999 | no figure | 3.998 | read |
-| active_current (uA) | at most 600 | 209.9 to 213.9 | | | read |
+| function_typical, function (errors) | 0 | 0 in both samples | no figure, the read runs over its 45 minutes | 0 in both samples | read |
+| wake (us) | at most 5 | 3.999 | no figure | 3.999 | read |
+| active_current (uA) | at most 600 | 226.9 to 230.2 | | | read |
 | reread_flips (bits) | at most 1 | not run in CI | not run in CI | not run in CI | make reread |
 | powerdown_current (uA) | at most 2 | | | 0.384 | pd |
-| flag_threshold (%) | at most 25 | 2.3 to 7.7 | 3.8 to 13.9 in 29 samples, sample 5 stops in ngspice | 9.4 to 20.0 | threshold |
-| loop_phase_margin (deg) | at least 45 | 85.4 | 87.3 | 78.9 | loop |
-| loop_gain_margin (dB) | at least 10 | 27.7 | 24.4 | 23.9 | loop |
-| regulator_startup (us) | at most 1.5 | 0.18 | 0.56 | 0.25 | startup |
-| aout_settling (mV, own row) | at most 1 | | 0.0041 to 0.0063 | | settle |
+| flag_threshold (%) | at most 25 | 0.5 to 5.3 | 3.0 to 9.6 in 19 samples, 11 give no value | 8.8 to 12.7 | threshold |
+| loop_phase_margin (deg) | at least 45 | 76.3 | 91.5 | 52.0 | loop |
+| loop_gain_margin (dB) | at least 10 | 15.0 | 11.5 | 12.1 | loop |
+| regulator_startup (us) | at most 1.5 | 0.75 | 0.97 | 0.74 | startup |
+| regulator_headroom (mV, own row) | at least 50 | 312 to 357 | 200 to 249 | 426 to 464 | loop |
+| regulator_offset (mV sigma, own row) | at most 3 | 1.43 | 1.47 | | loop |
+| aout_settling (mV, own row) | at most 1 | 0.25 to 0.29 | 0.001 to 0.002 | 0.31 to 0.50 | settle |
+| extractor_offset (mV, own row), schematic | at most 1 | 0.055 | 0.008 | 0.23 to 0.24 | offset |
+| extractor_offset (mV, own row), extracted layout | at most 1 | 0.38 | no figure, ngspice stops | 3.12 | offset |
+| detector_margin (mV, own row), schematic | at most 1.5 | 0.61 | 0.63 | 0.93 | detector_margin |
+| detector_margin (mV, own row), extracted layout | at most 1.5 | 1.21 | 1.01 | 1.96 | detector_margin |
+| flag_failsafe (pairs read valid with iref open, own row) | 0 | 0 | 0 | no figure, ngspice stops | iref_open |
 
-The read bench also prints, for each read, the smallest static pair difference (13.5 to 19.5 mV at tt, 4.3 to 14.4 mV at ff), the worst aout error 0.4 us after an address change (0.11 to 0.32 mV at tt, 0.48 to 0.96 mV at ff), the largest vin step between the two sampling instants of a pair (about 5 uV at tt) and the largest vdda step (62 to 138 uV at tt, against a 30 uV budget).
+The extracted-layout rows come from `signoff run signoff/gorkey_extractor.toml` and `signoff/gorkey_detector.toml` on a fresh clone, which also found no DRC error and an LVS match for both blocks (extractor 1,726 um2, detector 6,770 um2). The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation. The read, threshold and settle benches still simulate the comparators' schematics.
 
-A typical read run, one read of 16 pairs with its quasi-static run of the 32 addresses, took 30.7 CPU minutes (the longest run of the CI run above), against the 20 minutes of the plan. That CI run made 106 ngspice runs with 222 CPU minutes in all, and took 31 minutes on 8 cores. The whole-circuit transient costs 20 to 30 CPU seconds a simulated microsecond, almost all of it in evaluating the 1,500 PSP transistors. Enrolment with four re-reads would take over 1.5 CPU hours a run, so it is left to `make reread` and reread_flips stays open. CI prints the CPU time of every ngspice run, the longest and the total.
+Each die reads the same bits at tt and ff (1100000010101011 for sample 1 and 0101001011101100 for sample 2). The read bench also prints, for each read, the smallest static pair difference (61.7 and 7.6 mV at tt, 46.5 and 15.9 mV at ff), the worst aout error 0.4 us after an address change (0.15 mV at tt, 0.58 to 0.65 mV at ff), the largest vin step between the two sampling instants of a pair (4.8 to 5.1 uV at tt, 0.7 to 0.8 uV at ff) and the largest vdda step (80 to 161 uV at tt and 24 to 79 uV at ff, against a 30 uV budget).
+
+A read run, one read of 16 pairs with its quasi-static run of the 32 addresses, took 37 to 39 CPU minutes at tt and ff with 4.4 Newton iterations an accepted point and 26% of its points rejected, against the 25 minutes of the plan, and did not finish in 45 minutes at ss. The whole-circuit transient costs about 30 CPU seconds a simulated microsecond under the workarounds of signoff/pending (trtol=1 and a 5 ns step limit), almost all of it in evaluating the PSP transistors. Enrolment with four re-reads would take about three CPU hours a run, so it is left to `make reread` and reread_flips stays open.
+
+The CI run of this release made 149 ngspice runs for gorkey.toml with 495 CPU minutes in all, against the 200 minutes of the plan. Its longest runs were the ss reads, stopped at their 45-minute limit after 43 CPU minutes, and the 90 threshold runs took about 2 CPU minutes each at ss and ff. It took 67 minutes on 8 cores, and the two drawn blocks add about 8 minutes, so on a 2-core machine CI would overrun its 120 minutes. This is listed in signoff/pending (ci_cpu_budget).
 
 ## Tools
 
