@@ -33,7 +33,7 @@ A read runs at 1 MHz, two cycles a pair. az changes on rising clk edges and the 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of this design (the CI run of this release), from schematic simulations in ngspice with the kit's models, except where the table says extracted layout. Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. Rows that are not met stand in signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a fresh clone of this design at commit 6726f87 (the CI run of this release), from schematic simulations in ngspice with the kit's models, except where the table says extracted layout. Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. That run ended in SIGNOFF FAIL only because four missed rows (function, wake, flag_threshold, flag_failsafe) were not yet in signoff/pending; the circuits and benches have not changed since. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The extracted-layout rows come from `signoff run signoff/gorkey_extractor.toml` 
 
 Each die reads the same bits at tt and ff (1100000010101011 for sample 1 and 0101001011101100 for sample 2). The read bench also prints, for each read, the smallest static pair difference (61.7 and 7.6 mV at tt, 46.5 and 15.9 mV at ff), the worst aout error 0.4 us after an address change (0.15 mV at tt, 0.58 to 0.65 mV at ff), the largest vin step between the two sampling instants of a pair (4.8 to 5.1 uV at tt, 0.7 to 0.8 uV at ff) and the largest vdda step (80 to 161 uV at tt and 24 to 79 uV at ff, against a 30 uV budget).
 
-A read run, one read of 16 pairs with its quasi-static run of the 32 addresses, took 37 to 39 CPU minutes at tt and ff with 4.4 Newton iterations an accepted point and 26% of its points rejected, against the 25 minutes of the plan, and did not finish in 45 minutes at ss. The whole-circuit transient costs about 30 CPU seconds a simulated microsecond under the workarounds of signoff/pending (trtol=1 and a 5 ns step limit), almost all of it in evaluating the PSP transistors. Enrolment with four re-reads would take about three CPU hours a run, so it is left to `make reread` and reread_flips stays open.
+A read run, one read of 16 pairs with its quasi-static run of the 32 addresses, took 37 to 39 CPU minutes at tt and ff with 4.4 Newton iterations an accepted point and 26% of its points rejected, against the 25 minutes of the plan, and did not finish in 45 minutes at ss. The whole-circuit transient costs about 40 CPU seconds a simulated microsecond, over the quasi-static and read transients together, under the workarounds of signoff/pending (trtol=1 and a 5 ns step limit), almost all of it in evaluating the PSP transistors. Enrolment with four re-reads would take about three CPU hours a run, so it is left to `make reread` and reread_flips stays open.
 
 The CI run of this release made 149 ngspice runs for gorkey.toml with 495 CPU minutes in all, against the 200 minutes of the plan. Its longest runs were the ss reads, stopped at their 45-minute limit after 43 CPU minutes, and the 90 threshold runs took about 2 CPU minutes each at ss and ff. It took 67 minutes on 8 cores, and the two drawn blocks add about 8 minutes, so on a 2-core machine CI would overrun its 120 minutes. This is listed in signoff/pending (ci_cpu_budget).
 
