@@ -57,7 +57,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of this design
 
 The extracted-layout rows come from `signoff run signoff/gorkey_extractor.toml` and `signoff/gorkey_detector.toml` on a fresh clone, which also found no DRC error and an LVS match for both blocks (extractor 1,726 um2, detector 6,770 um2). The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation. The read, threshold and settle benches still simulate the comparators' schematics.
 
-Each die reads the same bits at tt and ff (1100000010101011 for sample 1 and 0101001011101100 for sample 2). The read bench also prints, for each read, the smallest static pair difference (61.7 and 7.6 mV at tt, 46.5 and 15.9 mV at ff), the worst aout error 0.4 us after an address change (0.15 mV at tt, 0.58 to 0.65 mV at ff), the largest vin step between the two sampling instants of a pair (4.8 to 5.1 uV at tt, 0.7 to 0.8 uV at ff) and the largest vdda step (80 to 161 uV at tt and 24 to 79 uV at ff, against a 30 uV budget).
+`make dies` read six more dies at tt once (mismatch seed 2, samples 20001 to 20006, schematic): every read ran to its end with 0 errors, 11 to 15 valid bits and smallest pair differences of 3.4 to 40.3 mV. Each of CI's two dies reads the same bits at tt and ff (1100000010101011 for sample 1 and 0101001011101100 for sample 2). The read bench also prints, for each read, the smallest static pair difference (61.7 and 7.6 mV at tt, 46.5 and 15.9 mV at ff), the worst aout error 0.4 us after an address change (0.15 mV at tt, 0.58 to 0.65 mV at ff), the largest vin step between the two sampling instants of a pair (4.8 to 5.1 uV at tt, 0.7 to 0.8 uV at ff) and the largest vdda step (80 to 161 uV at tt and 24 to 79 uV at ff, against a 30 uV budget).
 
 A read run, one read of 16 pairs with its quasi-static run of the 32 addresses, took 37 to 39 CPU minutes at tt and ff with 4.4 Newton iterations an accepted point and 26% of its points rejected, against the 25 minutes of the plan, and did not finish in 45 minutes at ss. The whole-circuit transient costs about 40 CPU seconds a simulated microsecond, over the quasi-static and read transients together, under the workarounds of signoff/pending (trtol=1 and a 5 ns step limit), almost all of it in evaluating the PSP transistors. Enrolment with four re-reads would take about three CPU hours a run, so it is left to `make reread` and reread_flips stays open.
 
