@@ -58,20 +58,22 @@ xcell vdda 0 gate vbp aout gorkey_regulator_cell
 cwire aout 0 100f
 
 * hold the cell at its own trip point
-* Until 1.4 us a slow bench servo moves the gate until aout equals it, then
+* Until 1.4 us a bench servo moves the gate until aout equals it, then
 * holds it. This replaces an operating point search, which fails to
-* converge on some dies at ss.
+* converge on some dies at ss. Its 3 uA/V settles a die whose trip point
+* sits 0.3 V from the start value, where 1 uA/V left one ss die 70 mV off.
 vservoon servoon 0 pwl(0 1 1.4u 1 1.401u 0)
-bservo 0 servo i = v(servoon) * 1u * (v(aout) - v(servo))
+bservo 0 servo i = v(servoon) * 3u * (v(aout) - v(servo))
 cservo servo 0 1p ic=0.6
 
 * aout excursions, in volts at aout over the nominal cell gain of -9
 * Each evaluation jumps above both thresholds, ramps down through them and
 * back up. The falling and rising crossings bracket the chain delay, so
-* their mean is the threshold.
+* their mean is the threshold. The excursions pass both thresholds down to a
+* cell path gain of about 4, because at ss the gain falls well below 9 near 0.75 V.
 vshape shape 0 pwl(0 0
-+ 2u 0 2.001u 50m 2.02u 50m 2.23u -50m 2.44u 50m 2.5u 50m 2.501u 0
-+ 4u 0 4.001u 80m 4.02u 80m 4.23u -80m 4.44u 80m 4.5u 80m)
++ 2u 0 2.001u 80m 2.02u 80m 2.23u -80m 2.44u 80m 2.5u 80m 2.501u 0
++ 4u 0 4.001u 130m 4.02u 130m 4.23u -130m 4.44u 130m 4.5u 130m)
 bgate gatesource 0 v = v(servo) - v(shape) / 9
 rgate gatesource gate 10k
 cgate gate 0 20f

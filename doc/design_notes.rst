@@ -112,6 +112,13 @@ Missed threshold crossings
    aout lags the driving gate by 60 to 100 ns and rises more slowly than it falls at ss, so the threshold ramp missed
    crossings. The bench uses larger excursions, a hold before the ramp and an earlier second address.
 
+Threshold excursions at ss
+   With excursions of 50 and 80 mV at aout for a nominal cell gain of 9, eight ss dies missed a crossing, and one
+   die's bench servo ended 70 mV from its trip point. At ss the cell path gains only 2.5 to 5 where the trip point
+   sits between 0.73 and 0.76 V, because the column gate loses gain there. The bench now uses 80 and 130 mV and a
+   servo three times faster, which gives values for 28 of 30 ss dies (signoff sim threshold at ss). Dies 15 and 22
+   (trip points 0.728 and 0.755 V) still miss the lower crossings, so the cell path gain at ss stays open.
+
 Stage 1 release step
    Releasing stage 1 stepped gate1 by about -1 mV at ff, because only the nMOS of the transmission-gate switch has a
    channel at the 0.31 V trip point, so the pMOS charge that should cancel it is missing. The stage 1 switch is now
@@ -242,23 +249,32 @@ Read run over its CPU budget
 
 Time step failures at comparator decisions
    Reads, the threshold bench and the comparator benches stop with 'timestep too small' at phase-block edges and at
-   comparator decisions, in 20 to 40 percent of runs with ngspice's default truncation control. With ngdebug set,
-   ngspice shows that every node of the solution turns to NaN first. After that each retry at a smaller step fails as
-   well, until the step reaches its floor. The node that the message names is only the first node of the netlist
-   (mirror, pd, iref, refdiode or vbpd, by deck), so it says nothing about the cause. The smallest failing case holds
-   the extractor and the detector alone, with ideal bias, bench-driven phases and aout fed through 100 kohm. It
-   fails in 5 of 16 runs at tt (default options, 16 aout levels). It fails in none of 16 when the output flops keep
-   their D inputs static or when the logic after stage 3 is removed, and the Newton iterations then fall by a third.
-   These changes made no difference to the failure rate: itl4, chgtol, pivrel, vntol, rshunt, cshunt, gear or
-   trapezoidal integration, reltol 1e-3 or 1e-4, ideal resistors for the rppd ladder, ideal capacitors for cap_cmim,
-   lv switches for the margin block's hv switches, a 10 ohm pd source, and the vddd header (absent from the smallest
-   case). Single PSP devices driven over plus and minus 1000 V in transient gave no NaN, and the model and ngspice
-   perform invalid floating-point operations routinely, so trapping the first NaN pointed nowhere. The cause is not
-   found. Tightening the truncation error control (trtol=1) lets most runs pass at about 1.5 times the CPU time, so
-   the read, threshold and comparator decks carry it. With the reworked comparators and regulator one tt die of the
-   read still stopped at its first az1 release (5.01 us), and ran through with 0 errors once the read's step was held
-   to 5 ns (36 CPU minutes) or 2 ns (40 CPU minutes), so the read holds it to 5 ns. Both are listed in signoff/pending
-   as workarounds, not a cure.
+   comparator decisions, in 20 to 40 percent of runs with ngspice's default truncation control, and the threshold
+   bench at tt without trtol=1 stops in 16 of 16 samples between 1.52 and 3.54 us. The node that the message names is
+   only the first node of the netlist (mirror, pd, iref, refdiode or vbpd, by deck), so it says nothing about the
+   cause.
+
+   The cause was found with a scratch wrapper around the kit's compiled PSP model that reports every evaluation whose
+   terminal voltages or currents leave the normal range (scratch only, not committed). The failure starts inside one
+   Newton solve, across a time step of 1 to 2.5 ns in which a phase-block ramp fires its inverter chain and the
+   comparator switches it drives release. The iterates swing az2, the stage 2 switch nodes and the latch nodes to 3,
+   20 and then 100 V, and after about 30 iterations to 1e7 to 1e11 V, where PSP returns NaN. Two tool properties let
+   this happen. PSP 103.6 as compiled for ngspice has no voltage limiting, so nothing bounds a Newton step as ngspice's
+   built-in MOS models do. ngspice also restarts a rejected time point of an OSDI device from the last failed iterate,
+   because OSDI devices take no predictor, so a retry at one eighth of the step can start from tens of volts. Once an
+   iterate is NaN, every retry stays NaN until the step reaches its floor. With the wrapper restoring the last
+   accepted solution before each retry, the runs still stopped, because the first solve had already diverged from a
+   good start. A 1 ns step limit without trtol=1 fails 16 of 16 samples as well, and so does trtol=1 with reltol
+   1e-3. Only the tight truncation control (trtol=1 at reltol 1e-4) keeps the steps across those edges small enough
+   for Newton to converge, and it passes 16 of 16 samples at about twice the CPU time. These other changes made no
+   difference in earlier trials: itl4, chgtol, pivrel, vntol, rshunt, cshunt, gear or trapezoidal integration, ideal
+   resistors for the rppd ladder, ideal capacitors for cap_cmim, lv switches for the margin block's hv switches and a
+   10 ohm pd source.
+
+   The read, threshold and comparator decks therefore keep trtol=1, and the read holds its step to 5 ns, because one
+   tt die stopped at its first az1 release (5.01 us) with a 10 ns step. The fix belongs in the simulator or the model,
+   so signoff/pending keeps this open as a tool limitation, and some runs still stop (flag_failsafe at ff, the
+   extracted bit extractor at tt and ss).
 
 Comparator layouts
 ------------------
@@ -299,3 +315,19 @@ Dummy capacitors
    A dummy unit with a floating top plate would be an extra capacitor in LVS. Each dummy has its top plate joined to
    its own bottom plate through a Metal5 tab and a TopVia1, and both are tied to vss, so LVS drops it as a shorted
    dummy.
+
+Phase lines beside the extractor's gate nodes
+   On the extracted bit extractor the residual offset was 3.12 mV at ff against 0.23 mV on the schematic. The az2n
+   and az3n lines climbed on Metal2 0.4 um from the gate spines of stages 2 and 3 and coupled 0.49 fF to each gate, so
+   the release steps of gate2 and gate3 grew from under 1 mV to 14.5 and 9.4 mV. Removing those couplings alone from
+   the extracted netlist brought ff back to 0.24 mV. The azn lines of stages 2 and 3 now step 2.4 um out from the
+   spine before they climb, and the gate risers climb on Metal4. ff gives 0.37 mV (signoff sim offset at ff on the
+   extracted layout). tt and ss still stop with 'timestep too small' at one step of the search each.
+
+Phase lines beside the detector's gate nodes
+   On the extracted detector the threshold error was 1.96 mV at ff. The up and down chains extract as mirror images
+   (gate nodes within 0.06 fF), and both thresholds moved down together. The azn wiring of the stage cells coupled
+   0.2 to 0.48 fF onto the gate nodes and left stage 2 and 3 far from their trip points after release. The az3n drop
+   now steps out from the gate spine, and the margin switch pairs are swapped so that the msw edge after the last
+   release pulls gate1 the other way. The error is 1.30, 1.17 and 0.79 mV at tt, ss and ff (signoff run
+   signoff/gorkey_detector.toml). About 0.1 to 0.2 fF of azn coupling remains inside the shared stage cells.

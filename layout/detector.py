@@ -17,6 +17,7 @@ TEE = 9.0
 MARGIN_SWITCHES = (10.0, 12.0)
 SECOND = 22.0
 THIRD = 23.5
+THIRD_COMPLEMENT = 28.6
 BIAS = 29.5
 
 # Heights, in um
@@ -187,9 +188,17 @@ def chain(sign, letter, inputs):
     parts = {"amplifier": rows[f"xn{letter}3"], "load": rows[f"xp{letter}3"],
              "switch_n": rows[f"xs{letter}3n"], "switch_p": rows[f"xs{letter}3p"]}
     spines.append(stage.pair(canvas, parts, AXIS + sign * THIRD, sign < 0, out_down=True))
-    for number, found in enumerate(spines, 1):
+    for number, found in enumerate(spines[:2], 1):
         drop(f"az{number}", found.az, stage.GATE_PAD)
         drop(f"az{number}n", found.azn, stage.PMOS_GATE_PAD)
+
+    # Step the az3n drop out past the stage before it descends
+    # Run beside the gate spine, it put 0.48 fF of az3n on gate3, and the kick at release moved both thresholds down.
+    found = spines[2]
+    outside = AXIS + sign * THIRD_COMPLEMENT
+    drop("az3", found.az, stage.GATE_PAD)
+    canvas.wire("Metal2", [(found.azn, stage.PMOS_GATE_PAD), (outside, stage.PMOS_GATE_PAD)], stage.SPINE)
+    drop("az3n", outside, stage.PMOS_GATE_PAD)
 
     # Park both middle nodes on the shared trip point
     canvas.wire("Metal1", [trip, (trip[0], TRIP), (AXIS, TRIP)], stage.WIRE)
@@ -231,8 +240,12 @@ def chain(sign, letter, inputs):
     return spines, aout
 
 
-up, up_aout = chain(-1, "u", [("xmu1n", "xmu1p"), ("xmu2n", "xmu2p")])
-down, down_aout = chain(1, "d", [("xmd1n", "xmd1p"), ("xmd2n", "xmd2p")])
+# Draw the chains with mswn on the pMOS next to stage 1
+# The margin switches couple 19 aF of that pMOS's phase to gate1 and 6 aF of the other. With mswn there, the msw edge
+# after the last release pulls gate1 down and cancels part of the charge that the az1n, az2n and az3n wiring of the
+# stage cells leaves on the gate nodes, which otherwise moves both thresholds down.
+up, up_aout = chain(-1, "u", [("xmu2n", "xmu2p"), ("xmu1n", "xmu1p")])
+down, down_aout = chain(1, "d", [("xmd2n", "xmd2p"), ("xmd1n", "xmd1p")])
 
 # Draw the shared trip point replica on the axis
 replica = stage.Stage(canvas, rows["xnt"], rows["xpt"], AXIS + REPLICA)

@@ -19,6 +19,8 @@ CAPS = 21.5
 DECAP_GAP = 8.4
 DECAP_BOTTOM = 4.4
 INVERTER_A = 0.48
+AZN_TURN = 4.9
+AZN_DETOUR = 2.4
 
 rows = draw.schematic(SCHEMATIC, "gorkey_extractor")
 canvas = draw.Canvas("gorkey_extractor")
@@ -43,17 +45,26 @@ for number, found in enumerate(spines, 1):
     canvas.label("Metal2", found.az, 3.0, f"az{number}")
 
     # Feed the complement to the pMOS switch
+    # Step the line out from the gate spine above the cell row before it climbs. Run alongside the
+    # spine, it put 0.49 fF of az2n and az3n on the gates, whose release steps grew to 15 mV.
     azn_y = 1.2
     canvas.via(pins["Y"].x, azn_y, "Via1", pad=0.29)
-    canvas.wire("Metal2", [(pins["Y"].x, azn_y), (found.azn, azn_y), (found.azn, stage.PMOS_GATE_PAD)], stage.SPINE)
+    if number == 1:
+        canvas.wire("Metal2", [(pins["Y"].x, azn_y), (found.azn, azn_y), (found.azn, stage.PMOS_GATE_PAD)], stage.SPINE)
+    else:
+        detour = found.azn + AZN_DETOUR
+        canvas.wire("Metal2", [(pins["Y"].x, azn_y), (found.azn, azn_y), (found.azn, AZN_TURN), (detour, AZN_TURN),
+                               (detour, stage.PMOS_GATE_PAD), (found.azn, stage.PMOS_GATE_PAD)], stage.SPINE)
 
 # Join each gate to its capacitor's top plate
 capacitors = []
 for number, found in enumerate(spines, 1):
     mim = canvas.mim(rows[f"xc{number}"], edges[number - 1] + 1.0, CAPS)
     capacitors.append(mim)
-    canvas.wire("Metal2", [(found.gate, found.gate_top), (found.gate, GATE_LANDING)], stage.SPINE)
-    canvas.stack(found.gate, GATE_LANDING, "Metal2", "Metal5")
+    # Climb on Metal4, because on Metal2 the riser passes the azn via and its Metal1 feed at 0.4 um
+    canvas.stack(found.gate, found.gate_top, "Metal2", "Metal4")
+    canvas.wire("Metal4", [(found.gate, found.gate_top), (found.gate, GATE_LANDING)], stage.SPINE)
+    canvas.stack(found.gate, GATE_LANDING, "Metal4", "Metal5")
     canvas.top_plate(mim, found.gate, GATE_LANDING)
 
 # Drive each bottom plate from the stage before, or from aout

@@ -42,7 +42,7 @@ The figures below come from one run of `.ci/run` on a fresh clone of this design
 | active_current (uA) | at most 600 | 226.9 to 230.2 | | | read |
 | reread_flips (bits) | at most 1 | not run in CI | not run in CI | not run in CI | make reread |
 | powerdown_current (uA) | at most 2 | | | 0.384 | pd |
-| flag_threshold (%) | at most 25 | 0.5 to 5.3 | 3.0 to 9.6 in 19 samples, 11 give no value | 8.8 to 12.7 | threshold |
+| flag_threshold (%) | at most 25 | 0.5 to 5.3 | 4.6 to 10.2 in 28 samples, 2 give no value (larger excursions) | 8.8 to 12.7 | threshold |
 | loop_phase_margin (deg) | at least 45 | 76.3 | 91.5 | 52.0 | loop |
 | loop_gain_margin (dB) | at least 10 | 15.0 | 11.5 | 12.1 | loop |
 | regulator_startup (us) | at most 1.5 | 0.75 | 0.97 | 0.74 | startup |
@@ -50,12 +50,12 @@ The figures below come from one run of `.ci/run` on a fresh clone of this design
 | regulator_offset (mV sigma, own row) | at most 3 | 1.43 | 1.47 | | loop |
 | aout_settling (mV, own row) | at most 1 | 0.25 to 0.29 | 0.001 to 0.002 | 0.31 to 0.50 | settle |
 | extractor_offset (mV, own row), schematic | at most 1 | 0.055 | 0.008 | 0.23 to 0.24 | offset |
-| extractor_offset (mV, own row), extracted layout | at most 1 | 0.38 | no figure, ngspice stops | 3.12 | offset |
+| extractor_offset (mV, own row), extracted layout | at most 1 | no figure, ngspice stops | no figure, ngspice stops | 0.37 | offset |
 | detector_margin (mV, own row), schematic | at most 1.5 | 0.61 | 0.63 | 0.93 | detector_margin |
-| detector_margin (mV, own row), extracted layout | at most 1.5 | 1.21 | 1.01 | 1.96 | detector_margin |
+| detector_margin (mV, own row), extracted layout | at most 1.5 | 1.30 | 1.17 | 0.79 | detector_margin |
 | flag_failsafe (pairs read valid with iref open, own row) | 0 | 0 | 0 | no figure, ngspice stops | iref_open |
 
-The extracted-layout rows come from `signoff run signoff/gorkey_extractor.toml` and `signoff/gorkey_detector.toml` on a fresh clone, which also found no DRC error and an LVS match for both blocks (extractor 1,726 um2, detector 6,770 um2). The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation. The read, threshold and settle benches still simulate the comparators' schematics.
+The extracted-layout rows and the ss flag threshold come from later hand runs on the redrawn layouts and the threshold bench with larger excursions (`signoff run signoff/gorkey_detector.toml`, `signoff run signoff/gorkey_extractor.toml` and `signoff sim signoff/gorkey.toml threshold --corner ss`), not from the CI run named above. The extracted runs also found no DRC error and an LVS match for both blocks (extractor 1,726 um2, detector 6,770 um2). The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation. The read, threshold and settle benches still simulate the comparators' schematics.
 
 `make dies` read six more dies at tt once (mismatch seed 2, samples 20001 to 20006, schematic): every read ran to its end with 0 errors, 11 to 15 valid bits and smallest pair differences of 3.4 to 40.3 mV. Each of CI's two dies reads the same bits at tt and ff (1100000010101011 for sample 1 and 0101001011101100 for sample 2). The read bench also prints, for each read, the smallest static pair difference (61.7 and 7.6 mV at tt, 46.5 and 15.9 mV at ff), the worst aout error 0.4 us after an address change (0.15 mV at tt, 0.58 to 0.65 mV at ff), the largest vin step between the two sampling instants of a pair (4.8 to 5.1 uV at tt, 0.7 to 0.8 uV at ff) and the largest vdda step (80 to 161 uV at tt and 24 to 79 uV at ff, against a 30 uV budget).
 
