@@ -262,9 +262,10 @@ Time step failures at comparator decisions
    this happen. PSP 103.6 as compiled for ngspice has no voltage limiting, so nothing bounds a Newton step as ngspice's
    built-in MOS models do. ngspice also restarts a rejected time point of an OSDI device from the last failed iterate,
    because OSDI devices take no predictor, so a retry at one eighth of the step can start from tens of volts. Once an
-   iterate is NaN, every retry stays NaN until the step reaches its floor. With the wrapper restoring the last
-   accepted solution before each retry, the runs still stopped, because the first solve had already diverged from a
-   good start. A 1 ns step limit without trtol=1 fails 16 of 16 samples as well, and so does trtol=1 with reltol
+   iterate is NaN, every retry stays NaN until the step reaches its floor. With the wrapper restoring the node
+   voltages of the last accepted solution before each retry, the runs still stopped. The failing solve had started
+   from the accepted solution itself, and after its NaN the retries failed even from the restored voltages. A 1 ns
+   step limit without trtol=1 fails 16 of 16 samples as well, and so does trtol=1 with reltol
    1e-3. Only the tight truncation control (trtol=1 at reltol 1e-4) keeps the steps across those edges small enough
    for Newton to converge, and it passes 16 of 16 samples at about twice the CPU time. These other changes made no
    difference in earlier trials: itl4, chgtol, pivrel, vntol, rshunt, cshunt, gear or trapezoidal integration, ideal

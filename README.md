@@ -33,7 +33,7 @@ A read runs at 1 MHz, two cycles a pair. az changes on rising clk edges and the 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of this design at commit 6726f87 (the CI run of this release), from schematic simulations in ngspice with the kit's models, except where the table says extracted layout. Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. That run ended in SIGNOFF FAIL only because four missed rows (function, wake, flag_threshold, flag_failsafe) were not yet in signoff/pending; the circuits and benches have not changed since. Rows that are not met stand in signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a fresh clone of this design at commit 6726f87 (the CI run of this release), from schematic simulations in ngspice with the kit's models, except where the table says extracted layout. Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. That run ended in SIGNOFF FAIL only because four missed rows (function, wake, flag_threshold, flag_failsafe) were not yet in signoff/pending. The circuits have not changed since, but the comparator layouts were redrawn and the threshold bench now uses larger excursions, so the tt and ff flag thresholds below still come from the earlier bench, and .ci/run has not been run again. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
