@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all benches check-benches layout rules pictures unit signoff test read reread dies resolution clean
+.PHONY: all benches check-benches layout rules pictures unit signoff test read reread dies resolution crossings clean
 
 all: benches layout
 
@@ -62,6 +62,10 @@ reread: benches
 dies: benches
 	$(SIGNOFF) sim signoff/gorkey.toml read --corner tt --samples 6 --seed 2 --out build/dies
 	@grep -h "bits .* flags" build/dies/spec/read/*/post.log
+
+# Run the block benches where process, supply, temperature and passives cross (about six CPU hours, so outside CI)
+crossings: benches
+	$(SIGNOFF) run benches/crossings.toml -j 2 --out build/crossings
 
 clean:
 	rm -rf build

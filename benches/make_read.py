@@ -23,19 +23,20 @@ def pwl(points):
 
 
 def static(name, addresses):
-    """An input's level in the quasi-static run: pd low, az high, msel high, the address of challenge position idx."""
+    """An input's level in the quasi-static run: pd low, az high, msel high, the address of the idx-th visit."""
     if name in ("az", "msel"):
         return "v(opmode)"
     if not name.startswith("a"):
         return "0"
     bit = int(name[1:])
-    table = ", ".join(f"{position - 0.4:g}, {address >> bit & 1}, {position + 0.4:g}, {address >> bit & 1}"
-                      for position, address in enumerate(addresses))
+    visits = [addresses[position] for position in plan.static_order(len(addresses))]
+    table = ", ".join(f"{visit - 0.4:g}, {address >> bit & 1}, {visit + 0.4:g}, {address >> bit & 1}"
+                      for visit, address in enumerate(visits))
     return f"v(opmode)*pwl(v(idx), {table})"
 
 
 def positions(count):
-    """A PWL that steps idx through the challenge positions, one hold each."""
+    """A PWL that steps idx through the visits of the quasi-static run, one hold each."""
     text = ["0 0"]
     for position in range(1, count):
         time = plan.STATIC_WAKE + position * plan.STATIC_HOLD
@@ -90,7 +91,7 @@ def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
              "* Stimuli: unit waveforms for pd falling after (a) and before (b) a clk edge",
              "vphase phase 0 1"]
     after, before = steps(+2e-9, addresses), steps(-2e-9, addresses)
-    lines += ["", "* Quasi-static run: opmode 1 wakes the macro, holds it in autozero and steps idx through the challenge",
+    lines += ["", "* Quasi-static run: opmode 1 wakes the macro, holds it in autozero and steps idx through the challenge, first addresses first",
               "vopmode opmode 0 0",
               f"vidx idx 0 {positions(len(addresses))}"]
     for name in INPUTS:

@@ -83,8 +83,11 @@ def read_waves(path, columns=COLUMNS):
 def read_statics(path, addresses):
     """{address: (aout, vin)} at the end of each hold of the quasi-static run, written by wrdata."""
     waves = read_waves(path, STATIC_COLUMNS)
-    return {address: (waves.at(STATIC_COLUMNS[0], plan.static_sample(position)), waves.at(STATIC_COLUMNS[1], plan.static_sample(position)))
-            for position, address in enumerate(addresses)}
+    statics = {}
+    for visit, position in enumerate(plan.static_order(len(addresses))):
+        when = plan.static_sample(visit)
+        statics[addresses[position]] = (waves.at(STATIC_COLUMNS[0], when), waves.at(STATIC_COLUMNS[1], when))
+    return statics
 
 
 def expected(statics, addresses, pair):

@@ -57,9 +57,16 @@ def stop(offset, pairs=PAIRS):
     return pair_times(offset, pairs - 1)["latch"] + 0.6 * PERIOD
 
 
-def static_sample(position):
-    """When the quasi-static run reads the output of one challenge position."""
-    return STATIC_WAKE + (position + 1) * STATIC_HOLD - 10e-9
+def static_order(count):
+    """Challenge positions in the order the quasi-static run visits them: every pair's first address, then every second.
+
+    No address follows its own pair mate, so a static difference never shares the settling error of its read."""
+    return list(range(0, count, 2)) + list(range(1, count, 2))
+
+
+def static_sample(visit):
+    """When the quasi-static run reads the output of its visit-th address."""
+    return STATIC_WAKE + (visit + 1) * STATIC_HOLD - 10e-9
 
 
 def static_stop(pairs=PAIRS):

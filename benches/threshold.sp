@@ -70,10 +70,11 @@ cservo servo 0 1p ic=0.6
 * Each evaluation jumps above both thresholds, ramps down through them and
 * back up. The falling and rising crossings bracket the chain delay, so
 * their mean is the threshold. The excursions pass both thresholds down to a
-* cell path gain of about 4, because at ss the gain falls well below 9 near 0.75 V.
+* cell path gain of about 1.8, the least the column gate gives at ss and
+* -40 C, where its nMOS and pMOS are both weak near 0.65 to 0.75 V.
 vshape shape 0 pwl(0 0
-+ 2u 0 2.001u 80m 2.02u 80m 2.23u -80m 2.44u 80m 2.5u 80m 2.501u 0
-+ 4u 0 4.001u 130m 4.02u 130m 4.23u -130m 4.44u 130m 4.5u 130m)
++ 2u 0 2.001u 150m 2.02u 150m 2.23u -150m 2.44u 150m 2.5u 150m 2.501u 0
++ 4u 0 4.001u 280m 4.02u 280m 4.23u -280m 4.44u 280m 4.5u 280m)
 bgate gatesource 0 v = v(servo) - v(shape) / 9
 rgate gatesource gate 10k
 cgate gate 0 20f

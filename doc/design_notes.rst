@@ -115,9 +115,11 @@ Missed threshold crossings
 Threshold excursions at ss
    With excursions of 50 and 80 mV at aout for a nominal cell gain of 9, eight ss dies missed a crossing, and one
    die's bench servo ended 70 mV from its trip point. At ss the cell path gains only 2.5 to 5 where the trip point
-   sits between 0.73 and 0.76 V, because the column gate loses gain there. The bench now uses 80 and 130 mV and a
-   servo three times faster, which gives values for 28 of 30 ss dies (signoff sim threshold at ss). Dies 15 and 22
-   (trip points 0.728 and 0.755 V) still miss the lower crossings, so the cell path gain at ss stays open.
+   sits between 0.73 and 0.76 V, because the column gate loses gain there (see the column gate notes). Excursions of
+   80 and 130 mV with a servo three times faster still left dies 15 and 22 (trip points 0.728 and 0.755 V) short of
+   the lower crossings. The bench now uses 150 and 280 mV, which pass both thresholds down to a gain of 1.8, and
+   all 30 ss dies give values of 6.4 to 11.1 % (signoff sim threshold at ss, 30 samples). The faster ramp reads each
+   threshold 1 to 2 mV further out than the 80 and 130 mV ramp did at ss.
 
 Stage 1 release step
    Releasing stage 1 stepped gate1 by about -1 mV at ff, because only the nMOS of the transmission-gate switch has a
@@ -217,6 +219,16 @@ Column gate at ss
    fingerprint collapsed at ss. The gate is now nMOS 1.2 um with pMOS 2.4 um. It drops under 40 mV and the cell gain is
    9.0 to 9.4 at every corner (dc sweep of one cell path, tt, ss and ff). The replica copies the new sizes.
 
+Column gate dead zone at ss and -40 C
+   A dc sweep of one cell path with nominal models shows the gain falling to 1.8 at 0.71 V at ss, -40 C and 1.08 V,
+   against 9 to 32 elsewhere between 0.5 and 0.9 V. There the gate's nMOS has run out of Vgs (vddd less a body-lifted
+   threshold) and its pMOS has not yet turned on. Wider gates only move the dip. A 4.8 um pMOS puts it at 0.67 V and
+   10 um at 0.64 V, with the same least gain, and a 6 um nMOS raises the least gain only to 3.4. No other corner in
+   the sweep (ss at 125 C, tt, ff at 1.08 and 1.32 V) has a dip below 5. The transfer stays monotonic, so a cell in
+   the dip keeps its bit, and only its difference to a neighbour is compressed, which reads as a flag. The gate stays
+   at 1.2 and 2.4 um, because the dip would stay inside the spread of cell outputs (about 0.23 V sigma) at any width,
+   and a wider pMOS loads every row line.
+
 Power block
 -----------
 
@@ -239,6 +251,20 @@ Operating points were too slow
    each address is now taken from one quasi-static transient per condition, in which the macro is awake, held in
    autozero, and each address is held for 0.5 us and read 10 ns before the end of its hold. The settle bench shows aout
    within 0.01 mV of its final value 0.4 us after a change at ss, so the hold is long enough.
+   A second try, with the reference taken from a dc sweep of the challenge position (``dc vidx``), fared no better
+   at tt. Every point needed gmin stepping, at 30 to 90 CPU s a point, even with steps of 0.01 that change no input,
+   with ``itl2=300`` and with ``rshunt`` of 1e9 or 1e11 ohm. It was stopped after a few points each time. The static
+   reference therefore stays a transient, and the finding that it shares the read's settling error stays open.
+
+Static reference in the read's own order
+   The quasi-static run visited the addresses in the challenge's order, so the second address of every pair settled
+   from its own pair mate there as in the read, and a half-settled aout was judged against itself. The run now
+   visits every pair's first address before any second one. With that order the ss read of sample 2 showed an aout
+   6.46 mV from its static value 0.4 us after an upward step from 0.376 to 0.566 V (pair 9), and 4.4 mV at 0.49 us,
+   a time constant near 0.23 us (signoff run of gorkey.toml, extracted comparators). Near 0.55 V at ss and -40 C the
+   cell path gains about 30, so the row line's output resistance is about three times that at the trip point. The
+   settle row steps only between the highest and lowest of 16 cells and misses that level. This stays open as
+   read_settling in signoff/pending, and so does the length of the static holds.
 
 Read run over its CPU budget
    A whole-circuit transient costs about 2,400 Newton iterations a microsecond at about 9 ms each, so 20 to 26 CPU

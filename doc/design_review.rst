@@ -107,9 +107,10 @@ Findings
        tt reads on other dies and another challenge stopped the same way, and 8 us of the tt read cost 24 CPU s a
        simulated us with 26% of its points rejected.
      - serious
-     - Traced to a NaN solution at comparator decisions and phase-block edges that ngspice never recovers from. The
-       smallest failing case and what was excluded are in the design notes. The cause is not found, so trtol=1 stays
-       in the affected decks as a listed workaround. The vddd decoupling is back at 20 pF.
+     - Traced to one Newton solve across a 1 to 2.5 ns step at a phase-block or comparator edge that diverges to
+       1e7 V and then NaN. The kit's compiled PSP model has no voltage limiting, and ngspice restarts a rejected time
+       point from the failed iterate. The cause lies in the simulator and model, so trtol=1 stays in the affected
+       decks as a listed workaround. The vddd decoupling is back at 20 pF.
      - the CI reads at tt, ss and ff. Open in signoff/pending (transient_robustness).
    * - 13
      - At 125 C the floating stage-1 gates of both comparators leak 0.3 to 0.9 mV/us, and the threshold bench applied
@@ -140,18 +141,23 @@ Findings
        0.5 us hold in the challenge's own order, and settle_err_mv compared with a point only 90 ns later.
      - moderate
      - The settle bench now steps between the highest and lowest of 16 cells with the chains evaluating, compares with
-       the value after more than ten time constants, and runs at tt, ss and ff. The read's static reference is not
-       changed yet.
-     - settle bench (row aout_settling at tt, ss and ff). The static reference is listed in signoff/pending
-       (static_reference).
+       the value after more than ten time constants, and runs at tt, ss and ff. The quasi-static run visits every
+       pair's first address before any second one, so no address follows its own pair mate, and it holds each
+       address for 0.49 us before it is read. A dc sweep in place of the quasi-static run needed gmin stepping at
+       every point and was dropped.
+     - settle bench (row aout_settling at tt, ss and ff), read bench, and the static order in the read_check tests.
    * - 17
      - At ss the regulator's nMOS input pair had 66 to 80 mV of Vds, the 200 kohm degeneration turned mismatch into 20
        to 35 mV sigma of input offset, and the margin mirrors were L 16 um, outside the model's range.
      - serious
      - The nMOS pair folds into cascoded pMOS sources held 0.35 V below vdda, the degeneration is gone and every
        device whose mismatch reaches the input is large. The margin mirror units are two 2u/8u devices in series.
+       The column gate's dead zone at ss and -40 C (cell path gain down to 1.8 near 0.71 V) is inherent in a
+       transmission gate on vddd and moves only 30 to 70 mV with wider gates, so the gate keeps its size and the
+       threshold bench's excursions now pass both thresholds down to that gain.
      - loop bench, own rows regulator_headroom (pair_vds_margin_mv at least 50 mV, every corner, 2 samples) and
-       regulator_offset (at most 3 mV sigma over 8 samples at tt and ss). margin bench at every corner.
+       regulator_offset (at most 3 mV sigma over 8 samples at tt and ss). margin bench at every corner. threshold
+       bench (row flag_threshold, 30 samples at ss).
    * - 18
      - Coverage was misstated. make reread ran only tt, and the read printed vdda steps of 62 to 138 uV against the
        plan's 30 uV with no open item.

@@ -177,14 +177,18 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     statics = tmp_path / "static0.txt"
     hold = plan.STATIC_HOLD
     rows = [" time " + " ".join(check.STATIC_COLUMNS), " 0 0 0"]
-    for position in range(32):
-        start, end = plan.static_sample(position) + 10e-9 - hold, plan.static_sample(position) + 10e-9
-        final = f"{0.1 + position / 100:.4f} 0.6"
+    for visit in range(32):
+        start, end = plan.static_sample(visit) + 10e-9 - hold, plan.static_sample(visit) + 10e-9
+        final = f"{0.1 + visit / 100:.4f} 0.6"
         rows += [f" {start + 1e-9:.6e} 0.5 0.6", f" {start + 0.5 * hold:.6e} {final}", f" {end:.6e} {final}"]
     statics.write_text("\n".join(rows) + "\n")
     table = check.read_statics(statics, ADDRESSES)
     assert table[ADDRESSES[31]][0] == pytest.approx(0.41, abs=1e-6)
     assert table[ADDRESSES[0]][0] == pytest.approx(0.1, abs=1e-6)
+
+    # Check that every first address is visited before any second one
+    assert table[ADDRESSES[2]][0] == pytest.approx(0.11, abs=1e-6)
+    assert table[ADDRESSES[1]][0] == pytest.approx(0.26, abs=1e-6)
     statics.write_text("\n".join(rows[:-3]) + "\n")
     with pytest.raises(check.ReadError):
         check.read_statics(statics, ADDRESSES)

@@ -32,10 +32,11 @@ def write(path, columns, rows):
 
 
 def write_static(path, addresses, outputs):
-    """A quasi-static run that holds each address for one hold."""
-    rows = [(0.0, outputs[addresses[0]], 0.6)]
-    for position, address in enumerate(addresses):
-        start = plan.STATIC_WAKE + position * plan.STATIC_HOLD
+    """A quasi-static run that holds each address for one hold, in the run's visiting order."""
+    visits = [addresses[position] for position in plan.static_order(len(addresses))]
+    rows = [(0.0, outputs[visits[0]], 0.6)]
+    for visit, address in enumerate(visits):
+        start = plan.STATIC_WAKE + visit * plan.STATIC_HOLD
         end = start + plan.STATIC_HOLD
         rows += [(start + 1e-9, outputs[address], 0.6), (end - 1e-9, outputs[address], 0.6)]
     write(path, check.STATIC_COLUMNS, rows)

@@ -33,35 +33,32 @@ A read runs at 1 MHz, two cycles a pair. az changes on rising clk edges and the 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone of this design at commit 6726f87 (the CI run of this release), from schematic simulations in ngspice with the kit's models, except where the table says extracted layout. Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. That run ended in SIGNOFF FAIL only because four missed rows (function, wake, flag_threshold, flag_failsafe) were not yet in signoff/pending. The circuits have not changed since, but the comparator layouts were redrawn and the threshold bench now uses larger excursions, so the tt and ff flag thresholds below still come from the earlier bench, and .ci/run has not been run again. Rows that are not met stand in signoff/pending with their reasons.
+The figures below come from a hand run of `signoff run signoff/gorkey.toml -j 6 --out build/full` on this release's circuits and benches, before the commit that CI ran, in ngspice with the kit's models. The extractor and the detector are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic, which is why signoff marks the rows "met on the schematic". Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. That run ended in SIGNOFF FAIL only because four rows that it met (function, wake, flag_threshold and flag_failsafe) were still in signoff/pending; they have been removed. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function_typical, function (errors) | 0 | 0 in both samples | no figure, the read runs over its 45 minutes | 0 in both samples | read |
-| wake (us) | at most 5 | 3.999 | no figure | 3.999 | read |
-| active_current (uA) | at most 600 | 226.9 to 230.2 | | | read |
+| function_typical, function (errors) | 0 | 0 in both samples | 0 in both samples | 0 in both samples | read |
+| wake (us) | at most 5 | 3.999 | 3.999 | 3.999 | read |
+| active_current (uA) | at most 600 | 227.0 to 231.3 | | | read |
 | reread_flips (bits) | at most 1 | not run in CI | not run in CI | not run in CI | make reread |
 | powerdown_current (uA) | at most 2 | | | 0.384 | pd |
-| flag_threshold (%) | at most 25 | 0.5 to 5.3 | 4.6 to 10.2 in 28 samples, 2 give no value (larger excursions) | 8.8 to 12.7 | threshold |
+| flag_threshold (%) | at most 25 | 2.0 to 6.5 | 6.9 to 15.5 | 9.9 to 14.7 | threshold |
 | loop_phase_margin (deg) | at least 45 | 76.3 | 91.5 | 52.0 | loop |
 | loop_gain_margin (dB) | at least 10 | 15.0 | 11.5 | 12.1 | loop |
 | regulator_startup (us) | at most 1.5 | 0.75 | 0.97 | 0.74 | startup |
 | regulator_headroom (mV, own row) | at least 50 | 312 to 357 | 200 to 249 | 426 to 464 | loop |
 | regulator_offset (mV sigma, own row) | at most 3 | 1.43 | 1.47 | | loop |
-| aout_settling (mV, own row) | at most 1 | 0.25 to 0.29 | 0.001 to 0.002 | 0.31 to 0.50 | settle |
-| extractor_offset (mV, own row), schematic | at most 1 | 0.055 | 0.008 | 0.23 to 0.24 | offset |
-| extractor_offset (mV, own row), extracted layout | at most 1 | no figure, ngspice stops | no figure, ngspice stops | 0.37 | offset |
-| detector_margin (mV, own row), schematic | at most 1.5 | 0.61 | 0.63 | 0.93 | detector_margin |
-| detector_margin (mV, own row), extracted layout | at most 1.5 | 1.30 | 1.17 | 0.79 | detector_margin |
-| flag_failsafe (pairs read valid with iref open, own row) | 0 | 0 | 0 | no figure, ngspice stops | iref_open |
+| aout_settling (mV, own row) | at most 1 | 0.064 to 0.137 | 0.002 to 0.082 | 0.31 to 0.39 | settle |
+| extractor_offset (mV, own row) | at most 1 | 0.10 to 0.12 | 0.039 | 0.35 to 0.37 | offset |
+| extractor_offset (mV, own row), extractor configuration | at most 1 | no figure, ngspice stops | no figure, ngspice stops | 0.37 | offset |
+| detector_margin (mV, own row) | at most 1.5 | 1.30 | 1.16 | 0.79 | detector_margin |
+| flag_failsafe (pairs read valid with iref open, own row) | 0 | 0 | 0 | 0 | iref_open |
 
-The extracted-layout rows and the ss flag threshold come from later hand runs on the redrawn layouts and the threshold bench with larger excursions (`signoff run signoff/gorkey_detector.toml`, `signoff run signoff/gorkey_extractor.toml` and `signoff sim signoff/gorkey.toml threshold --corner ss`), not from the CI run named above. The extracted runs also found no DRC error and an LVS match for both blocks (extractor 1,726 um2, detector 6,770 um2). The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation. The read, threshold and settle benches still simulate the comparators' schematics.
+The row marked extractor configuration comes from an earlier `signoff run signoff/gorkey_extractor.toml` on the same layout, whose offset bench stops with 'timestep too small' at tt and ss where the same bench in gorkey.toml runs to its end. That configuration and `signoff run signoff/gorkey_detector.toml` also found no DRC error and an LVS match for both blocks (extractor 1,726 um2, detector 6,770 um2). The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation.
 
-`make dies` read six more dies at tt once (mismatch seed 2, samples 20001 to 20006, schematic): every read ran to its end with 0 errors, 11 to 15 valid bits and smallest pair differences of 3.4 to 40.3 mV. Each of CI's two dies reads the same bits at tt and ff (1100000010101011 for sample 1 and 0101001011101100 for sample 2). The read bench also prints, for each read, the smallest static pair difference (61.7 and 7.6 mV at tt, 46.5 and 15.9 mV at ff), the worst aout error 0.4 us after an address change (0.15 mV at tt, 0.58 to 0.65 mV at ff), the largest vin step between the two sampling instants of a pair (4.8 to 5.1 uV at tt, 0.7 to 0.8 uV at ff) and the largest vdda step (80 to 161 uV at tt and 24 to 79 uV at ff, against a 30 uV budget).
+Each of the two dies reads the same bits at tt, ss and ff (1100000010101011 for sample 1 and 0101001011101100 for sample 2). The read bench also prints, for each read, the smallest static pair difference (61.7 and 7.6 mV at tt, 13.7 and 3.7 mV at ss, 46.5 and 15.9 mV at ff), the worst aout error 0.4 us after an address change against the quasi-static value (0.15 mV at tt, 0.22 and 6.46 mV at ss, 0.56 to 0.64 mV at ff), the largest vin step between the two sampling instants of a pair (4.8 to 5.0 uV at tt, 10 to 17 uV at ss, 0.8 to 1.0 uV at ff) and the largest vdda step (80 to 161 uV at tt, 190 to 307 uV at ss and 24 to 79 uV at ff, against a 30 uV budget). The 6.46 mV at ss is a slow upward step of one pair (read_settling in signoff/pending). It shows up now because the quasi-static run visits the addresses in another order than the read. `make dies` read six more dies at tt once on the schematics of an earlier release (mismatch seed 2, samples 20001 to 20006): every read ran to its end with 0 errors.
 
-A read run, one read of 16 pairs with its quasi-static run of the 32 addresses, took 37 to 39 CPU minutes at tt and ff with 4.4 Newton iterations an accepted point and 26% of its points rejected, against the 25 minutes of the plan, and did not finish in 45 minutes at ss. The whole-circuit transient costs about 40 CPU seconds a simulated microsecond, over the quasi-static and read transients together, under the workarounds of signoff/pending (trtol=1 and a 5 ns step limit), almost all of it in evaluating the PSP transistors. Enrolment with four re-reads would take about three CPU hours a run, so it is left to `make reread` and reread_flips stays open.
-
-The CI run of this release made 149 ngspice runs for gorkey.toml with 495 CPU minutes in all, against the 200 minutes of the plan. Its longest runs were the ss reads, stopped at their 45-minute limit after 43 CPU minutes, and the 90 threshold runs took about 2 CPU minutes each at ss and ff. It took 67 minutes on 8 cores, and the two drawn blocks add about 8 minutes, so on a 2-core machine CI would overrun its 120 minutes. This is listed in signoff/pending (ci_cpu_budget).
+A read run, one read of 16 pairs with its quasi-static run of the 32 addresses, took 35 to 36 CPU minutes at tt and ff and 44 at ss, with 4.4 to 4.5 Newton iterations an accepted point and 26 to 28% of its points rejected, against the 25 minutes of the plan. The whole-circuit transient costs about 40 CPU seconds a simulated microsecond under the workarounds of signoff/pending (trtol=1 and a 5 ns step limit), almost all of it in evaluating the PSP transistors. Enrolment with four re-reads would take about three CPU hours a run, so it is left to `make reread` and reread_flips stays open. The hand run took 87 minutes at six runs at a time and about 480 CPU minutes, against the 200 of the plan (ci_cpu_budget in signoff/pending).
 
 ## Tools
 
@@ -92,3 +89,4 @@ These targets take hours of CPU and are not part of CI:
 | `make reread` | enrolment at 1.2 V and 27 C with four re-reads at the supply and temperature extremes, at tt, ss and ff |
 | `make dies` | the read on six more dies at tt |
 | `make resolution` | each die's closest pair above 2 mV |
+| `make crossings` | the block benches at ss and 125 C, ff at 1.08 V and 125 C, and with the passives swapped against the transistors (results in the guide Corner crossings) |
