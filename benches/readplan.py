@@ -60,7 +60,7 @@ def stop(offset, pairs=PAIRS):
 def static_order(count):
     """Challenge positions in the order the quasi-static run visits them: every pair's first address, then every second.
 
-    No address follows its own pair mate, so a static difference never shares the settling error of its read."""
+    No address follows its own pair mate, and none settles from the address that precedes it in the read."""
     return list(range(0, count, 2)) + list(range(1, count, 2))
 
 

@@ -33,7 +33,7 @@ A read runs at 1 MHz, two cycles a pair. az changes on rising clk edges and the 
 
 ## Results
 
-The figures below come from a hand run of `signoff run signoff/gorkey.toml -j 6 --out build/full` on this release's circuits and benches, before the commit that CI ran, in ngspice with the kit's models. The extractor and the detector are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic, which is why signoff marks the rows "met on the schematic". Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. That run ended in SIGNOFF FAIL only because four rows that it met (function, wake, flag_threshold and flag_failsafe) were still in signoff/pending; they have been removed. Rows that are not met stand in signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a fresh clone at commit b453ddf with an empty HOME (exit 0, SIGNOFF OPEN for gorkey.toml and the extractor, SIGNOFF PASS for the detector), in ngspice with the kit's models. A hand run of `signoff run signoff/gorkey.toml -j 6 --out build/full` before that commit gave the same figures. The extractor and the detector are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic, and signoff still marks the rows "met on the schematic". Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The row marked extractor configuration comes from an earlier `signoff run signof
 
 Each of the two dies reads the same bits at tt, ss and ff (1100000010101011 for sample 1 and 0101001011101100 for sample 2). The read bench also prints, for each read, the smallest static pair difference (61.7 and 7.6 mV at tt, 13.7 and 3.7 mV at ss, 46.5 and 15.9 mV at ff), the worst aout error 0.4 us after an address change against the quasi-static value (0.15 mV at tt, 0.22 and 6.46 mV at ss, 0.56 to 0.64 mV at ff), the largest vin step between the two sampling instants of a pair (4.8 to 5.0 uV at tt, 10 to 17 uV at ss, 0.8 to 1.0 uV at ff) and the largest vdda step (80 to 161 uV at tt, 190 to 307 uV at ss and 24 to 79 uV at ff, against a 30 uV budget). The 6.46 mV at ss is a slow upward step of one pair (read_settling in signoff/pending). It shows up now because the quasi-static run visits the addresses in another order than the read. `make dies` read six more dies at tt once on the schematics of an earlier release (mismatch seed 2, samples 20001 to 20006): every read ran to its end with 0 errors.
 
-A read run, one read of 16 pairs with its quasi-static run of the 32 addresses, took 35 to 36 CPU minutes at tt and ff and 44 at ss, with 4.4 to 4.5 Newton iterations an accepted point and 26 to 28% of its points rejected, against the 25 minutes of the plan. The whole-circuit transient costs about 40 CPU seconds a simulated microsecond under the workarounds of signoff/pending (trtol=1 and a 5 ns step limit), almost all of it in evaluating the PSP transistors. Enrolment with four re-reads would take about three CPU hours a run, so it is left to `make reread` and reread_flips stays open. The hand run took 87 minutes at six runs at a time and about 480 CPU minutes, against the 200 of the plan (ci_cpu_budget in signoff/pending).
+A read run, one read of 16 pairs with its quasi-static run of the 32 addresses, took 36 to 38 CPU minutes at tt and ff and 44 to 46 at ss, with 4.4 to 4.5 Newton iterations an accepted point and 26 to 28% of its points rejected, against the 25 minutes of the plan. The whole-circuit transient costs about 40 CPU seconds a simulated microsecond under the workarounds of signoff/pending (trtol=1 and a 5 ns step limit), almost all of it in evaluating the PSP transistors. Enrolment with four re-reads would take about three CPU hours a run, so it is left to `make reread` and reread_flips stays open. The CI run made 149 ngspice runs with 516 CPU minutes in all, against the 200 minutes of the plan, and took 71 minutes on 8 cores, so a 2-core machine would overrun CI's 120 minutes (ci_cpu_budget in signoff/pending).
 
 ## Tools
 
