@@ -119,7 +119,7 @@ Threshold excursions at ss
    80 and 130 mV with a servo three times faster still left dies 15 and 22 (trip points 0.728 and 0.755 V) short of
    the lower crossings. The bench now uses 150 and 280 mV, which pass both thresholds down to a gain of 1.8, and
    all 30 ss dies give values of 6.4 to 11.1 % (signoff sim threshold at ss, 30 samples). The faster ramp reads each
-   threshold 1 to 2 mV further out than the 80 and 130 mV ramp did at ss.
+   threshold 0.1 to 1.1 mV further out than the 80 and 130 mV ramp did at ss (samples 1, 5, 10 and 20 compared).
 
 Stage 1 release step
    Releasing stage 1 stepped gate1 by about -1 mV at ff, because only the nMOS of the transmission-gate switch has a
