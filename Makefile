@@ -45,26 +45,26 @@ signoff: benches layout
 
 test: check-benches unit rules signoff
 
-# Read the default die at typical and print its bits and flags
-read: benches
+# Read the default dies at typical and print their bits and flags
+read: benches layout
 	$(SIGNOFF) sim signoff/gorkey.toml read --corner tt --out build/read
 	@grep -h "bits .* flags" build/read/spec/read/*/post.log
 
 # Read each die's closest pair above 2 mV (about 30 CPU minutes a sample, so outside CI)
-resolution: benches
+resolution: benches layout
 	$(SIGNOFF) sim benches/offline.toml resolution --corner tt --samples 2 --out build/resolution
 
 # Enrol at 1.2 V and 27 C and re-read at the four supply and temperature extremes (hours of CPU, so outside CI)
-reread: benches
+reread: benches layout
 	$(SIGNOFF) sim benches/offline.toml read --corner tt,ss,ff --out build/reread
 
-# Read six dies at typical, beyond the two of CI (about three CPU hours)
-dies: benches
+# Read six dies at typical, beyond the two of CI
+dies: benches layout
 	$(SIGNOFF) sim signoff/gorkey.toml read --corner tt --samples 6 --seed 2 --out build/dies
 	@grep -h "bits .* flags" build/dies/spec/read/*/post.log
 
 # Run the block benches where process, supply, temperature and passives cross (about six CPU hours, so outside CI)
-crossings: benches
+crossings: benches layout
 	$(SIGNOFF) run benches/crossings.toml -j 2 --out build/crossings
 
 clean:

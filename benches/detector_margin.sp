@@ -20,11 +20,11 @@ cref refdiode refsup 1p
 * pd falls at 0.2 us and rstn rises with the clk edge at 1.5 us. Pair 1
 * (25 mV) releases at 2.5 us and pair 2 (50 mV) at 4.5 us. Each second
 * address comes 0.5 us after release and is latched 1 us after it.
-vpd pdsource 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+vpd pdsource 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0)
 xdrivepd pd pdsource bench 0 sg13g2_buf_2
-vclk clksource 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+vclk clksource 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.5u 1u)
 xdriveclk clk clksource bench 0 sg13g2_buf_2
-vaz azsource 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0 3.5u 0 3.501u {vdd} 4.5u {vdd} 4.501u 0 5.5u 0 5.501u {vdd})
+vaz azsource 0 pwl(0 {vdd} 2.5u {vdd} 2.5001u 0 3.5u 0 3.5001u {vdd} 4.5u {vdd} 4.5001u 0 5.5u 0 5.5001u {vdd})
 xdriveaz az azsource bench 0 sg13g2_buf_2
 xdrivemsel msel 0 bench 0 sg13g2_buf_2
 
@@ -41,8 +41,8 @@ xcaphigh vmh 0 cap_cmim w=26u l=26u
 * blocks, the detector with its own bias, phase block and vddd header
 xpower vdd 0 pd clk vdda vddd bitn flagn bit flag rstn gorkey_power
 xmargin vdda vddd 0 iref pd msel laddertop ladderbottom vbn vbp vbpd gorkey_margin
-xphase vddd 0 vbn az az1 az2 az3 msw lat gorkey_phase
-xdetector vddd 0 vbpd aout vmh vml az1 az2 az3 msw lat rstn flagn gorkey_detector
+xphase vddd 0 vbn az az1 az2 az3 msw strobe lat gorkey_phase
+xdetector vddd 0 vbpd aout vmh vml az1 az2 az3 msw strobe lat rstn flagn gorkey_detector
 xbittie bitn 0 bench 0 sg13g2_buf_1
 xflagload flagload flag bench 0 sg13g2_inv_1
 
@@ -60,12 +60,12 @@ baout aoutsource 0 v = v(level) + v(shape)
 raout aoutsource aout 100k
 cwire aout 0 100f
 
-* Tighten the truncation error control, as in the read bench, because ngspice's
-* solution can turn to NaN at a comparator decision and never recover
+* Tighten the truncation error control, because ngspice's Newton solve can
+* still run away where a release trigger of the phase line snaps
 .option trtol=1
 
 .control
-save v(vdd) v(aout) v(aoutsource) v(vmh) v(vml) v(xdetector.uplow) v(xdetector.downlow) v(flag) v(flagn)
+save v(vdd) v(aout) v(aoutsource) v(vmh) v(vml) v(xdetector.outu3) v(xdetector.outd3) v(flag) v(flagn)
 tran 2n 5.5u 0 2n uic
 let halfrail = v(vdd)[0] / 2
 
@@ -78,14 +78,18 @@ meas tran high50 find v(vmh) at=5.4u
 meas tran low50 find v(vml) at=5.4u
 
 * crossings of each chain
-meas tran up25a find v(aout) when v(xdetector.uplow)=$&halfrail fall=1 from=3.02u to=3.23u
-meas tran up25b find v(aout) when v(xdetector.uplow)=$&halfrail rise=1 from=3.23u to=3.44u
-meas tran down25a find v(aout) when v(xdetector.downlow)=$&halfrail fall=1 from=3.02u to=3.23u
-meas tran down25b find v(aout) when v(xdetector.downlow)=$&halfrail rise=1 from=3.23u to=3.44u
-meas tran up50a find v(aout) when v(xdetector.uplow)=$&halfrail fall=1 from=5.02u to=5.23u
-meas tran up50b find v(aout) when v(xdetector.uplow)=$&halfrail rise=1 from=5.23u to=5.44u
-meas tran down50a find v(aout) when v(xdetector.downlow)=$&halfrail fall=1 from=5.02u to=5.23u
-meas tran down50b find v(aout) when v(xdetector.downlow)=$&halfrail rise=1 from=5.23u to=5.44u
+* The latch decides only once a pair, so read stage 3 ahead of it, at half
+* the supply. At the latch reference level, 0.3 V lower, the ramp read both
+* thresholds about 0.9 mV higher at ff, because stage 3 passes that level
+* early on the way up and late on the way down.
+meas tran up25a find v(aout) when v(xdetector.outu3)=$&halfrail rise=1 from=3.02u to=3.23u
+meas tran up25b find v(aout) when v(xdetector.outu3)=$&halfrail fall=1 from=3.23u to=3.44u
+meas tran down25a find v(aout) when v(xdetector.outd3)=$&halfrail rise=1 from=3.02u to=3.23u
+meas tran down25b find v(aout) when v(xdetector.outd3)=$&halfrail fall=1 from=3.23u to=3.44u
+meas tran up50a find v(aout) when v(xdetector.outu3)=$&halfrail rise=1 from=5.02u to=5.23u
+meas tran up50b find v(aout) when v(xdetector.outu3)=$&halfrail fall=1 from=5.23u to=5.44u
+meas tran down50a find v(aout) when v(xdetector.outd3)=$&halfrail rise=1 from=5.02u to=5.23u
+meas tran down50b find v(aout) when v(xdetector.outd3)=$&halfrail fall=1 from=5.23u to=5.44u
 
 * thresholds against the applied margins
 let margin25_mv = 1e3 * (high25 - low25)

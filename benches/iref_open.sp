@@ -9,19 +9,19 @@ vbench bench 0 {vdd}
 * controls through kit buffers, read timing
 * pd falls at 0.2 us and rstn rises with the clk edge at 1.5 us. Three pairs
 * follow, with their latches at 3.5, 5.5 and 7.5 us.
-vpd pdsource 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+vpd pdsource 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0)
 xdrivepd pd pdsource bench 0 sg13g2_buf_2
-vclk clksource 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+vclk clksource 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.5u 1u)
 xdriveclk clk clksource bench 0 sg13g2_buf_2
-vaz azsource 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0 3.5u 0 3.501u {vdd} 4.5u {vdd} 4.501u 0 5.5u 0 5.501u {vdd}
-+ 6.5u {vdd} 6.501u 0 7.5u 0 7.501u {vdd})
+vaz azsource 0 pwl(0 {vdd} 2.5u {vdd} 2.5001u 0 3.5u 0 3.5001u {vdd} 4.5u {vdd} 4.5001u 0 5.5u 0 5.5001u {vdd}
++ 6.5u {vdd} 6.5001u 0 7.5u 0 7.5001u {vdd})
 xdriveaz az azsource bench 0 sg13g2_buf_2
 xdrivemsel msel bench bench 0 sg13g2_buf_2
 
 * addresses, a new cell on every falling clk edge
-va0 a0source 0 pulse(0 {vdd} 2u 1n 1n 1u 2u)
+va0 a0source 0 pulse(0 {vdd} 2u 0.1n 0.1n 1u 2u)
 xdrivea0 a0 a0source bench 0 sg13g2_buf_2
-va1 a1source 0 pulse(0 {vdd} 3u 1n 1n 2u 4u)
+va1 a1source 0 pulse(0 {vdd} 3u 0.1n 0.1n 2u 4u)
 xdrivea1 a1 a1source bench 0 sg13g2_buf_2
 xdrivea2 a2 0 bench 0 sg13g2_buf_2
 xdrivea3 a3 bench bench 0 sg13g2_buf_2
@@ -34,6 +34,10 @@ xdrivea7 a7 bench bench 0 sg13g2_buf_2
 xdut vdd 0 pd clk iref msel az a0 a1 a2 a3 a4 a5 a6 a7 bit flag rstn gorkey
 xloadbit bitload bit bench 0 sg13g2_inv_1
 xloadflag flagload flag bench 0 sg13g2_inv_1
+
+* Tighten the truncation error control, because ngspice's Newton solve can
+* still run away where a release trigger of the phase line snaps
+.option trtol=1
 
 .control
 save v(vdd) v(flag) v(bit) v(rstn) v(xdut.vbpd) v(xdut.vddd) v(xdut.lat)

@@ -9,11 +9,11 @@ INPUTS = ["pd", "clk", "az", "msel"] + [f"a{bit}" for bit in range(8)]
 
 
 def ns(seconds):
-    return f"{seconds * 1e9:.3f}n"
+    return f"{seconds * 1e9:.4f}n"
 
 
 def pwl(points):
-    """A unit PWL with 1 ns edges from (time, level) steps, level 0 or 1 before the first step."""
+    """A unit PWL with 0.1 ns edges from (time, level) steps, level 0 or 1 before the first step."""
     level, text = points[0][1], [f"0 {points[0][1]}"]
     for time, new in points[1:]:
         if new != level:
@@ -101,8 +101,8 @@ def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
                   f"b{name} {name}_in 0 v=v(bench)*((1-v(opmode))*(v(phase)*v({name}_a)+(1-v(phase))*v({name}_b))+v({name}_op))",
                   f"xdrive_{name} {name} {name}_in bench 0 sg13g2_buf_2"]
     lines += ["",
-              "* Tighten the truncation error control and hold the read's step to 5 ns, because ngspice's solution can turn to NaN",
-              "* at a comparator decision or phase-block edge and never recover (with a 10 ns step one die stopped at its first release)",
+              "* Tighten the truncation error control, because ngspice's Newton solve can still run away where a release",
+              "* trigger of the phase line snaps (see the design notes)",
               ".option trtol=1",
               "",
               "* Macro, with kit inputs as the loads on bit and flag",
@@ -113,7 +113,14 @@ def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
               ".control",
               "save v(bit) v(flag) v(rstn) v(xdut.aout) v(xdut.vin) v(xdut.vdda) v(xdut.vddd) vsup#branch vpin#branch",
               "set wr_singlescale",
-              "set wr_vecnames"]
+              "set wr_vecnames",
+              "",
+              "* Hold each address of the challenge at the corner's own supply and temperature",
+              "alter vopmode dc=1",
+              f"tran {ns(plan.PRINT_STEP)} {ns(plan.static_stop(len(addresses) // 2))} 0 {ns(plan.STATIC_TMAX)} uic",
+              "wrdata static.txt v(xdut.aout) v(xdut.vin)",
+              "alter vopmode dc=0",
+              'echo "static run done"']
     for index, (name, volts, temp, offset) in enumerate(conditions):
         if volts is None:
             lines += ["", f"* Read {index}: {name}, at the corner's supply and temperature"]
@@ -122,13 +129,9 @@ def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
                       *(f"alter {source} dc={volts}" for source in ("vsup", "vbench", "vref")),
                       f"option temp={temp}"]
         lines += [f"alter vphase dc={1 if offset > 0 else 0}",
-                  "alter vopmode dc=1",
-                  f"tran 2n {ns(plan.static_stop(len(addresses) // 2))} 0 50n uic",
-                  f"wrdata static{index}.txt v(xdut.aout) v(xdut.vin)",
-                  "alter vopmode dc=0",
-                  f"tran 2n {ns(plan.stop(offset, len(addresses) // 2))} 0 5n uic",
+                  f"tran {ns(plan.PRINT_STEP)} {ns(plan.stop(offset, len(addresses) // 2))} 0 {ns(plan.READ_TMAX)} uic",
                   f"wrdata read{index}.txt v(bit) v(flag) v(rstn) v(xdut.aout) v(xdut.vin) v(xdut.vdda) v(xdut.vddd) vsup#branch vpin#branch",
-                  f'echo "transient {index} done"']
+                  f'echo "read {index} done"']
     lines += ["", "* Report the cost of the run", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -20,19 +20,19 @@ cref refdiode refsup 1p
 * pd falls at 0.2 us, so rstn rises with the clk edge at 1.5 us. az falls
 * with the clk edge at 2.5 us, aout takes its second level at 3 us and the
 * bit is latched when az rises at 3.5 us.
-vpd pdsource 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+vpd pdsource 0 pwl(0 {vdd} 0.2u {vdd} 0.2001u 0)
 xdrivepd pd pdsource bench 0 sg13g2_buf_2
-vclk clksource 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+vclk clksource 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.5u 1u)
 xdriveclk clk clksource bench 0 sg13g2_buf_2
-vaz azsource 0 pwl(0 {vdd} 2.5u {vdd} 2.501u 0 3.5u 0 3.501u {vdd})
+vaz azsource 0 pwl(0 {vdd} 2.5u {vdd} 2.5001u 0 3.5u 0 3.5001u {vdd})
 xdriveaz az azsource bench 0 sg13g2_buf_2
 xdrivemsel msel 0 bench 0 sg13g2_buf_2
 
 * blocks, the extractor with its own bias, phase block and vddd header
 xpower vdd 0 pd clk vdda vddd bitn flagn bit flag rstn gorkey_power
 xmargin vdda vddd 0 iref pd msel vmh vml vbn vbp vbpd gorkey_margin
-xphase vddd 0 vbn az az1 az2 az3 msw lat gorkey_phase
-xextractor vddd 0 vbpd aout az1 az2 az3 lat rstn bitn gorkey_extractor
+xphase vddd 0 vbn az az1 az2 az3 msw strobe lat gorkey_phase
+xextractor vddd 0 vbpd aout az1 az2 az3 strobe lat rstn bitn gorkey_extractor
 xflagtie flagn 0 bench 0 sg13g2_buf_1
 xbitload bitload bit bench 0 sg13g2_inv_1
 
@@ -45,19 +45,19 @@ baout aoutsource 0 v = v(level) + v(stepsize) * v(unit)
 raout aoutsource aout 100k
 cwire aout 0 100f
 
-* Tighten the truncation error control, as in the read bench, because ngspice's
-* solution can turn to NaN at a comparator decision and never recover
+* Tighten the truncation error control, because ngspice's Newton solve can
+* still run away where a release trigger of the phase line snaps
 .option trtol=1
 
 .control
 save v(vdd) v(aout) v(bit) v(bitn)
 
 * bisect on the step, one autozero and evaluate cycle each
-* The step is latched as the second address of a pair would be, so the
-* figure is the static offset at read timing. A ramp through the threshold
-* reads the chain's recovery from saturation as well, which differs between
-* the two directions, so no ramp is used. Values are kept in shell variables
-* because every run opens a new plot.
+* bitn is read after the latch and its flop. The step is latched as the second
+* address of a pair would be, so the figure is the static offset at read
+* timing. A ramp through the threshold reads the chain's recovery from
+* saturation as well, which differs between the two directions, so no ramp is
+* used. Values are kept in shell variables because every run opens a new plot.
 set lower = -4m
 set upper = 4m
 repeat 9

@@ -16,7 +16,7 @@ cref refdiode refsup 1p
 
 * Inputs through kit buffers: pd high, clk running, az high, a mid-array address
 xdrive_pd pd bench bench 0 sg13g2_buf_2
-vclk clk_in 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+vclk clk_in 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.5u 1u)
 xdrive_clk clk clk_in bench 0 sg13g2_buf_2
 xdrive_az az bench bench 0 sg13g2_buf_2
 xdrive_msel msel bench bench 0 sg13g2_buf_2

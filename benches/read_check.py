@@ -95,28 +95,39 @@ def expected(statics, addresses, pair):
     return statics[addresses[2 * pair + 1]][0] - statics[addresses[2 * pair]][0]
 
 
-def judge_read(waves, statics, addresses, offset, volts, margin=plan.MARGIN):
-    """Bits, flags, errors and the analog figures of one read."""
+def sample_read(waves, offset, volts, pairs=plan.PAIRS):
+    """Bits and flags at the pins 0.4 us after each latch, and the largest vin and vdda steps within a pair."""
     period, high = plan.PERIOD, volts / 2
-    bits, flags, errors, settle, vin_step, vdda_step, differences = [], [], [], 0.0, 0.0, 0.0, []
+    bits, flags, vin_step, vdda_step = [], [], 0.0, 0.0
+    for pair in range(pairs):
+        times = plan.pair_times(offset, pair)
+        sample = times["latch"] + 0.4 * period
+        bits.append(int(waves.at("v(bit)", sample) > high))
+        flags.append(int(waves.at("v(flag)", sample) > high))
+        first, second = times["first"] + 0.4 * period, times["second"] + 0.4 * period
+        vin_step = max(vin_step, abs(waves.at("v(xdut.vin)", second) - waves.at("v(xdut.vin)", first)))
+        vdda_step = max(vdda_step, abs(waves.at("v(xdut.vdda)", second) - waves.at("v(xdut.vdda)", first)))
+    return {"bits": bits, "flags": flags, "vin_step": vin_step, "vdda_step": vdda_step}
+
+
+def judge_read(waves, statics, addresses, offset, volts, margin=plan.MARGIN):
+    """Bits, flags, errors and the analog figures of one read against its static outputs."""
+    period, high = plan.PERIOD, volts / 2
     pairs = len(addresses) // 2
+    result = sample_read(waves, offset, volts, pairs)
+    errors, settle, differences = [], 0.0, []
     for pair in range(pairs):
         times = plan.pair_times(offset, pair)
         difference = expected(statics, addresses, pair)
         differences.append(difference)
-        sample = times["latch"] + 0.4 * period
-        bit, flag = waves.at("v(bit)", sample) > high, waves.at("v(flag)", sample) > high
-        bits.append(int(bit))
-        flags.append(int(flag))
+        bit, flag = result["bits"][pair], result["flags"][pair]
         if bit != (difference > 0):
-            errors.append(f"pair {pair}: bit {int(bit)}, static difference {difference * 1e3:+.2f} mV")
+            errors.append(f"pair {pair}: bit {bit}, static difference {difference * 1e3:+.2f} mV")
         if (abs(difference) < 0.75 * margin or abs(difference) > 1.25 * margin) and flag != (abs(difference) < margin):
-            errors.append(f"pair {pair}: flag {int(flag)}, static difference {difference * 1e3:+.2f} mV")
+            errors.append(f"pair {pair}: flag {flag}, static difference {difference * 1e3:+.2f} mV")
         first, second = times["first"] + 0.4 * period, times["second"] + 0.4 * period
         for when, address in ((first, addresses[2 * pair]), (second, addresses[2 * pair + 1])):
             settle = max(settle, abs(waves.at("v(xdut.aout)", when) - statics[address][0]))
-        vin_step = max(vin_step, abs(waves.at("v(xdut.vin)", second) - waves.at("v(xdut.vin)", first)))
-        vdda_step = max(vdda_step, abs(waves.at("v(xdut.vdda)", second) - waves.at("v(xdut.vdda)", first)))
 
     # Check that reset is released on the second rising edge after enable
     start = plan.first_pair(offset)
@@ -140,8 +151,7 @@ def judge_read(waves, statics, addresses, offset, volts, margin=plan.MARGIN):
     # Count the reference current with the supply, both into the macro
     end = plan.pair_times(offset, pairs - 1)["latch"]
     current = waves.mean("vpin#branch", start, end) - waves.mean("vsup#branch", start, end)
-    return {"bits": bits, "flags": flags, "errors": errors, "settle": settle, "vin_step": vin_step,
-            "vdda_step": vdda_step, "differences": differences, "wake": wake, "current": current}
+    return {**result, "errors": errors, "settle": settle, "differences": differences, "wake": wake, "current": current}
 
 
 def flips(enrolled, reread):
@@ -149,50 +159,67 @@ def flips(enrolled, reread):
     return sum(1 for bit, flag, again in zip(enrolled["bits"], enrolled["flags"], reread["bits"]) if not flag and again != bit)
 
 
-def figures(results, margin=plan.MARGIN):
-    """The bench's figures from the judged reads, the enrolment first. Flips need re-reads."""
-    enrolled = results[0]
-    out = {"errors": sum(len(result["errors"]) for result in results),
-           **({"flips": max(flips(enrolled, result) for result in results[1:])} if len(results) > 1 else {}),
-           "wake_us": max((result["wake"] if result["wake"] is not None else float("inf")) for result in results) * 1e6,
-           "active_ua": enrolled["current"] * 1e6,
-           "valid_bits": enrolled["flags"].count(0),
-           "min_diff_mv": min(abs(d) for result in results for d in result["differences"]) * 1e3,
-           "inside_count": sum(abs(d) < 0.75 * margin for d in enrolled["differences"]),
-           "beyond_count": sum(abs(d) > 1.25 * margin for d in enrolled["differences"]),
-           "settle_err_mv": max(result["settle"] for result in results) * 1e3,
-           "vin_step_uv": max(result["vin_step"] for result in results) * 1e6,
-           "vdda_step_uv": max(result["vdda_step"] for result in results) * 1e6}
+def figures(judged, enrolled=None, rereads=(), margin=plan.MARGIN):
+    """The bench's figures: function, wake, current and settling from the judged read, flips from the re-reads."""
+    every = [judged, *([enrolled] if enrolled is not None else []), *rereads]
+    out = {"errors": len(judged["errors"])}
+    if enrolled is not None:
+        out["flips"] = max(flips(enrolled, again) for again in rereads)
+    out.update({"valid_bits": (enrolled or judged)["flags"].count(0),
+                "wake_us": (judged["wake"] if judged["wake"] is not None else float("inf")) * 1e6,
+                "active_ua": judged["current"] * 1e6,
+                "min_diff_mv": min(abs(d) for d in judged["differences"]) * 1e3,
+                "inside_count": sum(abs(d) < 0.75 * margin for d in judged["differences"]),
+                "beyond_count": sum(abs(d) > 1.25 * margin for d in judged["differences"]),
+                "settle_err_mv": judged["settle"] * 1e3,
+                "vin_step_uv": max(result["vin_step"] for result in every) * 1e6,
+                "vdda_step_uv": max(result["vdda_step"] for result in every) * 1e6})
     return out
+
+
+def corner():
+    """The corner's own supply and temperature, from the signoff run."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise ReadError("SIGNOFF_VDD and SIGNOFF_TEMP do not give the corner's supply and temperature") from None
 
 
 def main(arguments=()):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     addresses = plan.challenge()
     try:
+        volts, temp = corner()
         if "--reread" in arguments:
             conditions = plan.CONDITIONS
+            try:
+                judged_index = plan.corner_read(volts, temp)
+            except ValueError as error:
+                raise ReadError(str(error)) from None
         else:
-            conditions = [(name, float(os.environ.get("SIGNOFF_VDD", "nan")), os.environ.get("SIGNOFF_TEMP"), offset)
-                          for name, _, _, offset in plan.CORNER_READ]
-            if conditions[0][1] != conditions[0][1]:
-                raise ReadError("SIGNOFF_VDD is not set, so the corner's supply is unknown")
+            conditions = [(name, volts, temp, offset) for name, _, _, offset in plan.CORNER_READ]
+            judged_index = 0
+        statics = read_statics(folder / "static.txt", addresses)
         results = []
-        for index, (name, volts, temp, offset) in enumerate(conditions):
-            print(f"read_check: judging read {index} ({name}, {volts} V, {temp} C)")
-            statics = read_statics(folder / f"static{index}.txt", addresses)
-            result = judge_read(read_waves(folder / f"read{index}.txt"), statics, addresses, offset, volts)
-            for text in result["errors"]:
-                print(f"read_check: {name}: {text}")
+        for index, (name, supply, heat, offset) in enumerate(conditions):
+            waves = read_waves(folder / f"read{index}.txt")
+            if index == judged_index:
+                print(f"read_check: judging read {index} ({name}, {supply} V, {heat} C) against the static run")
+                result = judged = judge_read(waves, statics, addresses, offset, supply)
+                for text in result["errors"]:
+                    print(f"read_check: {name}: {text}")
+            else:
+                print(f"read_check: sampling read {index} ({name}, {supply} V, {heat} C)")
+                result = sample_read(waves, offset, supply)
             print(f"read_check: {name}: bits {''.join(map(str, result['bits']))} flags {''.join(map(str, result['flags']))}")
             results.append(result)
     except (OSError, ReadError) as error:
         print(f"Error: read_check: {error}")
         return 1
-    for name, value in figures(results).items():
+    reread = (results[0], results[1:]) if len(results) > 1 else (None, ())
+    for name, value in figures(judged, *reread).items():
         print(f"{name} = {value:.6g}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

@@ -7,14 +7,27 @@ CHALLENGE = ROOT / "tests" / "cases" / "challenge.txt"
 
 PERIOD = 1e-6
 PD_EDGE = 2e-6
-EDGE = 1e-9
+EDGE = 0.1e-9
 MARGIN = 0.050
 PAIRS = 16
-STATIC_HOLD = 0.5e-6
 STATIC_WAKE = 2e-6
+
+# Time steps: ngspice starts each transient at a tenth of the print step, and the edges are the sources' breakpoints.
+# The largest step in a read is 5 ns, because with 20 ns an ff read stopped where a release trigger snaps.
+PRINT_STEP = 2e-9
+READ_TMAX = 5e-9
+STATIC_TMAX = 50e-9
+
+# Static holds: ln(largest aout step / 0.1 mV) times an aout time constant of 0.1 us, about twice the slowest that
+# the settle bench finds (56 ns at ss)
+LARGEST_STEP = 0.5
+RESIDUE = 0.1e-3
+SLOWEST_TAU = 0.1e-6
+STATIC_HOLD = math.ceil(math.log(LARGEST_STEP / RESIDUE) * SLOWEST_TAU / 0.1e-6) * 0.1e-6
 
 # Name, supply (V), temperature (C), pd fall against the rising clk edge at PD_EDGE (s)
 # The corner read runs at the corner's own supply and temperature, with pd falling just after an edge (the later wake).
+# In the re-read, each corner's own supply and temperature is one of the conditions, and that read is judged.
 CORNER_READ = [("corner", None, None, +2e-9)]
 CONDITIONS = [
     ("enroll", 1.20, 27, +2e-9),
@@ -23,6 +36,15 @@ CONDITIONS = [
     ("high_cold", 1.32, -40, -2e-9),
     ("high_hot", 1.32, 125, +2e-9),
 ]
+
+
+def corner_read(volts, temp, conditions=CONDITIONS):
+    """Index of the read at the corner's own supply and temperature."""
+    found = [index for index, (_, supply, heat, _) in enumerate(conditions)
+             if abs(supply - volts) < 1e-6 and abs(heat - temp) < 1e-6]
+    if len(found) != 1:
+        raise ValueError(f"no single read at {volts} V and {temp} C")
+    return found[0]
 
 
 def challenge(path=CHALLENGE, pairs=PAIRS):

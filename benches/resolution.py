@@ -33,14 +33,14 @@ def header():
 
 
 def sweep_deck(lines):
-    """The read deck of every cell with its read transient taken out, leaving the quasi-static run."""
+    """The read deck of every cell with its reads taken out, leaving the quasi-static run."""
     # Keep every instance of the read deck in its order, because the kit draws mismatch in instance order and the sweep must see the same die.
     text = make_read.deck(SWEEP, f"all {CELLS} cells", ENROLL, lines).split("\n")
     try:
         start = text.index("alter vopmode dc=0")
         end = next(index for index in range(start, len(text)) if text[index].startswith("wrdata read0.txt"))
     except (ValueError, StopIteration):
-        raise SimulationError("make_read.deck no longer has the read transient that the sweep drops") from None
+        raise SimulationError("make_read.deck no longer has the read that the sweep drops") from None
     del text[start:end + 1]
     return "\n".join(text)
 
@@ -89,7 +89,7 @@ def closest_pair(outputs, floor=FLOOR):
 def judge(folder, pair, outputs):
     """The figures of the pair's read, against the static outputs of its own deck."""
     name, volts, _, offset = ENROLL[0]
-    statics = check.read_statics(folder / "static0.txt", list(pair))
+    statics = check.read_statics(folder / "static.txt", list(pair))
     result = check.judge_read(check.read_waves(folder / "read0.txt"), statics, list(pair), offset, volts)
     difference = result["differences"][0]
 
@@ -111,7 +111,7 @@ def run(folder):
     # Sweep every cell of the die
     print(f"resolution: sweeping {CELLS} cells")
     seconds = simulate(folder, "sweep", sweep_deck(lines))
-    (folder / "static0.txt").rename(folder / "sweep.txt")
+    (folder / "static.txt").rename(folder / "sweep.txt")
     print(f"resolution: sweep took {seconds:.1f} s of CPU")
     outputs = sweep_outputs(folder / "sweep.txt")
     print(f"resolution: static outputs from {min(outputs.values()):.4f} V to {max(outputs.values()):.4f} V")

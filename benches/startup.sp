@@ -15,9 +15,9 @@ vpin refout iref 0
 cref refdiode refsup 1p
 
 * Inputs through kit buffers: pd falls at 1 us, clk running, one address held
-vpd pd_in 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vpd pd_in 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)
 xdrive_pd pd pd_in bench 0 sg13g2_buf_2
-vclk clk_in 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+vclk clk_in 0 pulse(0 {vdd} 0.5u 0.1n 0.1n 0.5u 1u)
 xdrive_clk clk clk_in bench 0 sg13g2_buf_2
 xdrive_msel msel bench bench 0 sg13g2_buf_2
 xdrive_a0 a0 bench bench 0 sg13g2_buf_2

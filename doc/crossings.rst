@@ -125,7 +125,9 @@ Results
 -------
 
 The figures below come from the schematics, simulated in ngspice 45 with the kit's models at commit 8c08a47, with
-ip/ unchanged, on 24 December 2026. They were taken in three runs:
+ip/ unchanged, on 24 December 2026. They predate the comparator latches, the new phase line and the repaired row
+path, and make crossings has not been run on those circuits yet (corner_crossings in signoff/pending). They were
+taken in three runs:
 
 .. code-block:: console
 

@@ -200,6 +200,73 @@ Time step failure in the settle bench
    default, because with trtol=1 the whole bench took over 10 CPU minutes at ss.
 
 
+Latch input pair at the stage 3 trip point
+   A first StrongARM latch with an nMOS input pair took 7.1 ns to decide 1 mV at tt and did not decide within 10 ns
+   at ss, -40 C and 1.08 V (scratch latch deck, inputs at the stage 3 trip point). Stage 3 trips at 0.30, 0.40 and
+   0.48 V at ff, tt and ss, where an nMOS pair sits at or below threshold. The pair is now pMOS (2u/0.13u, tail
+   2u), which decides 1 mV in 1.91 ns at ss, 0.46 ns at tt and 0.28 ns at ff. The extractor and both detector
+   chains use the same latch, each with a replica of stage 3 of its own as the reference, so the latch kickback
+   never reaches the trip replica that parks the stage 1 and 2 switches.
+
+Stage 3 kicked by its squaring gate
+   When az3 fell, the output of the NOR that squared the extractor's stage 3 rose by 1.2 V and kicked out3 by 67 mV
+   through the NOR's input capacitance, and out3 took about 6 ns to recover (scratch offset deck at tt, default
+   truncation control). This was the toggling of stage 3 after release. The NOR is replaced by the strobed latch,
+   whose input pair is off while the chain evaluates, so no gate on out3 switches after release. A swing of -11 and
+   +29 mV for about 6 ns remains, from az3n rising an inverter delay after az3, and now drives no gate.
+
+Offset with the latch
+   With phase lines from bench sources that keep the latch order (strobe 0.5 ns after az, lat 4 ns later), the
+   offset bench runs to its end without trtol=1 and gives 0.070 and 0.086 mV at tt, 0.039 mV at ss and 0.117 and
+   0.180 mV at ff (scratch bisection, samples 1 and 2, 90 to 104 CPU s a run).
+
+Detector crossings read at the latch reference
+   With the detector thresholds read where stage 3 crosses its latch reference, both thresholds read about 0.9 mV
+   high at ff (mismatch sample 1) and detector_margin gave 2.56 mV. The reference sits at 0.31 V, near the low rail
+   of the stage 3 swing, so the rising output passes it early and the falling output late, and the two ramp delays
+   no longer cancel. The threshold and detector_margin benches read stage 3 at half the supply, where the same run
+   gives 1.74 mV.
+
+Wrong crossing on the 50 mV ramp
+   With a crossing measure that ignored direction, the up chain at 50 mV took the crossing made during the jump, and
+   detector_margin read 4.99 mV at tt. aout behind the bench's 100 kohm peaks only about 8 mV past the threshold, so
+   the chain decides once before the ramp starts. Each crossing is now matched by direction. The error is then
+   0.91 mV (scratch deck with phase lines from bench sources, tt, sample 1).
+
+Stage 3 switch leakage at ff
+   detector_margin read 1.74 mV on ff sample 1 (1.00 mV on sample 2), with all four thresholds shrinking toward
+   zero. A static bisection of the latched decisions on the same die (held aout levels, one autozero and evaluate
+   cycle each, 8 steps to 0.025 mV, phase lines from bench sources) gave errors of 1.40 and 1.50 mV on the down
+   chain, and the ramp reading agreed with it within 0.3 mV, so the circuit was at fault. With only the margin
+   applied, stage 3 stays saturated for the first half of each evaluation, and its plain transmission gate then has
+   about 1.2 V across it and leaks 1.3 to 2.4 nA at 125 C, which moved gate3 by 29 and 58 mV before the held level
+   arrived. Longer switches leak 3 to 9 times more at this kit's halo. Stage 3 of both chains now has the T switch
+   of stage 2. The same die then gave 0.45 mV by static bisection, and the bench gives 0.35 and 0.29 mV at ff.
+
+Ramp reading against static bisection at tt
+   On tt sample 1 the ramp read the detector thresholds 0.13 to 0.62 mV above the latched static bisection (0.71 mV
+   against a static worst of 0.15 mV). The bias comes from the chains' slower recovery on the rising crossing and
+   is on the safe side of the limit. The bench keeps the ramp, because a bisection costs about 150 CPU s a margin.
+
+Lat from a ramp
+   lat was a pulse while az led a copy of itself delayed by a 22 ns ramp into a plain inverter, and that ramp
+   crossing the inverter's threshold was one of the places where the Newton solve ran away at the default
+   truncation control. lat now rises after eight kit delay cells (sg13g2_dlygate4sd3_1, 2.75, 3.46 and 2.57 ns at
+   tt, ss and ff), which is longer than the slowest latch decision at ss, and az1 closes one more cell later (0.52 to
+   0.70 ns, against the 0.31 ns hold time of sg13g2_dfrbp_1 in the kit's Liberty). strobe is the NOR of az-bar and
+   az3, so the latches reset once stage 3 closes and stay reset through the evaluation.
+
+Schmitt trigger fold in the phase line
+   Each release step now ends in a six-transistor Schmitt trigger, so no plain gate sees a ramp. Without more, the
+   triggers stopped ngspice with 'timestep too small' in 6 of 12 stress runs at ss (20 az cycles a run, scratch
+   phase bench). The trigger snapped inside one 1 to 2 ns step, and Newton, with no voltage limiting in the PSP
+   model, diverged at the fold of the hysteresis loop. A 20 fF cap_cmim on each trigger output slows the snap to
+   about 2 ns (10 to 90%), and 12 of 12 runs then reached their end.
+
+Operating point of the phase block at ss
+   The operating point of the phase block alone failed at ss, -40 C and 1.08 V through gmin and source stepping,
+   for the old block and the new one alike. Its benches therefore start with uic.
+
 Inverter array
 --------------
 
@@ -228,6 +295,25 @@ Column gate dead zone at ss and -40 C
    the dip keeps its bit, and only its difference to a neighbour is compressed, which reads as a flag. The gate stays
    at 1.2 and 2.4 um, because the dip would stay inside the spread of cell outputs (about 0.23 V sigma) at any width,
    and a wider pMOS loads every row line.
+
+Cascode peak behind the column gate at ss
+   The settle bench at ss (sample 2) left 8.1 to 8.4 mV in autozero 0.4 us after a 525 mV step into a cell at
+   0.457 V, whose time constant was near 97 ns. A dc sweep of one cell path (nominal models, scratch deck) showed
+   that between 0.45 and 0.6 V the column gate's nMOS is saturated while its 2.4u/0.13u pMOS is off, so the gate
+   cascodes the cell and leaves only the load's output resistance, about 750 kohm. More load units alone did not
+   cure it (five units still left 490 kohm). The column pMOS is now 4u/0.5u, whose lower threshold (halo) keeps it
+   conducting there, and the load is four units (20 uA). The slowest of 16 scanned cells now settles with a time
+   constant of 46 to 56 ns at tt and ss, and the autozero error 0.4 us after the step into it is 0.002 to 0.011 mV
+   (settle bench, 2 samples each). Moving the column switch into the cell's source cured the cascode as well, but
+   the specification asks for a transmission-gate column select, so it was not kept.
+
+Dead zone of the row gate at ss
+   With the column gate mended, aout still saw about 240 kohm near 0.53 V at ss and -40 C, because the row gate
+   (nMOS 0.6u, pMOS 1.2u, L 0.13 um) is off on both sides there. The row pMOS is now 4u/0.5u, whose lower threshold
+   closes the zone, and the nMOS is 1.5u/0.13u. A longer nMOS (L 0.25 um) let the fifteen off rows pull aout by
+   about 30 mV at ff and 125 C, so it stays short. The replica cells copy both gates. The wider row pMOS on the six
+   replica outputs lowers the replica pole to 10 to 14 MHz, and the loop bench gives 74, 92 and 47 deg and 17, 15
+   and 11 dB at tt, ss and ff (no mismatch), with the compensation unchanged.
 
 Power block
 -----------
@@ -298,16 +384,51 @@ Time step failures at comparator decisions
    resistors for the rppd ladder, ideal capacitors for cap_cmim, lv switches for the margin block's hv switches and a
    10 ohm pd source.
 
-   The read, threshold and comparator decks therefore keep trtol=1, and the read holds its step to 5 ns, because one
-   tt die stopped at its first az1 release (5.01 us) with a 10 ns step. The fix belongs in the simulator or the model,
-   so signoff/pending keeps this open as a tool limitation, and some runs still stop (flag_failsafe at ff, the
-   extracted bit extractor at tt and ss).
+   The read, threshold and comparator decks therefore kept trtol=1, and the read held its step to 5 ns, because one
+   tt die stopped at its first az1 release (5.01 us) with a 10 ns step.
+
+Time step failures after the latches
+   The slow events that the failures above started from are gone: every comparator chain decides in a strobed
+   latch, lat comes from kit delay cells, every release step ends in a Schmitt trigger, every bench source that
+   feeds a kit driver has 0.1 ns edges, and every configuration integrates with method=trap. At the default
+   truncation control the offset and detector_margin benches at tt (2 samples each) and the threshold bench at tt
+   (4 samples) then run to their end. The threshold bench at ss still stops in 4 of 6 samples, and the read at tt
+   stopped in every read that it started, 13 to 18 ns after a release (the read's largest step is 20 ns). Each of
+   the ss stops that was traced sits where a Schmitt trigger of the release line snaps, with the step already under
+   1 ns and the trigger output moving at about 0.2 V/ns. Weaker trigger feedback (0.15u/0.5u) stopped 5 of the same
+   6 samples, plain kit inverters in place of the triggers 6 of 6, and itl4=60 changed no stop. With trtol=1 the same 6 ss samples reach their end, so the decks with comparator events
+   keep trtol=1 and the read keeps its 20 ns largest step. This stays open as transient_robustness in
+   signoff/pending.
+
+Bench drivers with 1 ns edges
+   With ngspice's default truncation control the offset bench at tt stopped at 3.50037 us, 0.37 ns into a 1 ns
+   edge of its az and clk sources. Every node of the macro had barely moved. The kit buffers that drive az and clk
+   were switching, their input half way, with the time step doubling from 53 to 213 ps after the breakpoint, so
+   the buffers' first inverters switched inside one step. The same deck ran to its end with 0.2 ns or 5 ns source
+   edges. Every bench source that feeds a kit driver now has 0.1 ns edges, so the whole input edge lies between two
+   breakpoints, and the drivers still give the macro the edges of a kit buffer.
+
+Trapezoidal integration
+   The offset and detector_margin benches at tt (2 samples each) stopped in one sample each with gear integration
+   at the default truncation control, and ran to their end with trapezoidal integration. Every configuration now
+   uses method=trap at reltol 1e-4.
+
+Settling of the slowest cell
+   The settle bench stepped only between the highest and lowest of 16 cells, which are railed and settle fast, and
+   only while the chains evaluated. It now scans the 16 cells on the diagonal with holds of 1.5 us, takes each
+   cell's residue 0.4 us after it is selected, and steps into the slowest cell from the cell farthest from it, once
+   in autozero and once in evaluation. This found the 8.4 mV at ss described under the inverter array.
 
 Comparator layouts
 ------------------
 
 These notes come from the drawn checks of signoff (``--only drc,lvs,pex``) on build/layout/gorkey_extractor.gds and
 build/layout/gorkey_detector.gds, run by hand while the layout scripts were debugged.
+
+Buffer pins off the grid
+   The kit buffer pins are centred off the 5 nm grid, so the 0.2 um Metal4 risers from the latch buffers came out
+   0.195 um wide (M4.a). The detector script rounds each riser to the grid. A q riser placed 0.5 um from the latch's
+   own Metal3 stack left a notch (M3.b), so each q riser starts on the far end of its crossing.
 
 Row well over the kit cells
    The flop showed NW.d and NW.e errors, and LVS lost two of its nMOS. A single NWell box drawn along the standard

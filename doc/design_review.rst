@@ -5,7 +5,9 @@ The plan of gorkey was reviewed before any design work by reviewers who had no p
 requirements and the plan alone. They worked concrete cases by hand at the worst corner and reported only faults that
 they could show. A second review of the plan later added two cases (rows 10 and 11). The first release was then reviewed
 the same way, from its netlists, benches and waveforms, and by reading other dies and another challenge as a new user
-would. Rows 12 to 18 hold its findings. No limit of the specification was eased by any fix.
+would. Rows 12 to 18 hold its findings. The second release was reviewed the same way, with its read profiled and its
+re-read run once at every corner, and rows 19 to 27 hold those findings. No limit of the specification was eased by
+any fix.
 
 Findings
 --------
@@ -164,3 +166,75 @@ Findings
      - moderate
      - Every missed budget has a row in signoff/pending.
      - signoff/pending (vdda_step, reread_flips).
+   * - 19
+     - The comparator and phase events were slow, and they stopped ngspice's default time step. A read took about 920
+       accepted points a simulated microsecond, 85% of them in four 100 ns windows a pair, and the Newton failures
+       sat where a slow node crossed a logic threshold within one step (the phase line's ramp0 into a plain
+       inverter, the extractor's out3 at 0.5 mV/ns into a NOR). trtol=1 only hid it, and 6 of the 60 transients of
+       a re-read still stopped.
+     - serious
+     - The extractor and each detector chain decide in a strobed StrongARM latch with a pMOS input pair, so no
+       stage output drives a static gate. strobe rises with az, lat follows after a kit-cell delay longer than the
+       slowest latch at ss, and only then does stage 1 close. The latches are reset while stage 3 autozeroes. Every
+       release step of the phase line ends in a Schmitt trigger, the bench drivers get 0.1 ns edges, integration
+       is trapezoidal, and the read no longer steps at 2 ns between events. The decks with comparator events still
+       set trtol=1 and the read a 5 ns largest step, because the release triggers still stop the threshold bench
+       at ss in 4 of 6 samples without them (signoff/pending, transient_robustness).
+     - Every CI deck, and the threshold bench at tt and ss at the default trtol (design notes). CI prints the CPU
+       time, iterations an accepted point and rejected share of each read run.
+   * - 20
+     - The settle row missed the level where aout is slowest. It stepped only between railed cells, and only while
+       the chains evaluated. At ss the read's aout was 6.46 mV from its static value 0.4 us after a step.
+     - serious
+     - The settle bench scans 16 cells with holds of more than five time constants, picks the cell that settles
+       slowest, and steps into it from the farthest cell once in autozero and once in evaluation. It found 8.4 mV at
+       ss, from the column gate cascoding the cell and a dead zone of the row gate. Both gates now have a long pMOS
+       (4u/0.5u), and the row load is four units (20 uA).
+     - settle bench (row aout_settling at tt, ss and ff, 2 samples).
+   * - 21
+     - The static reference held each address 0.49 us, under five time constants at ss, where it left about 4.4 mV on
+       a pair 3.7 mV apart.
+     - serious
+     - Only the read that function judges, at the corner's own supply and temperature, gets a reference, because
+       the re-reads are compared with the enrolled bits. With the row path repaired (row 20) the slowest aout time
+       constant is 56 ns, and each address is held 0.9 us, ln(0.5 V / 0.1 mV) times 0.1 us.
+     - read bench (rows function and function_typical).
+   * - 22
+     - The re-read ran other comparators than the README named, because benches/offline.toml gave the drawn cells no
+       layout keys.
+     - moderate
+     - Every configuration that names a drawn cell gives it its layout key, so make reread simulates the extracted
+       comparators. The re-read is still outside CI, because a run of five reads costs over 70 CPU minutes.
+     - make reread (row reread_flips at tt, ss and ff, in signoff/pending).
+   * - 23
+     - The README said that every comparator stage autozeroes through a T switch. Only stage 1 of every chain and
+       stage 2 of the detector chains do.
+     - minor
+     - The README describes the switches as built.
+     - README.
+   * - 24
+     - margin.sp and power.sp ran under no row, so signoff never ran them, and the tests that rows 6 and 17 named
+       never ran.
+     - moderate
+     - Own rows margin_50 and margin_25 (the ladder taps within 12% of the margin) and reset_release_after,
+       reset_release_before, header_drop_analog and header_drop_digital (power bench).
+     - margin and power benches at tt, ss and ff.
+   * - 25
+     - detector_margin ran without mismatch. With two samples at tt it gave 1.19 and 1.38 mV against 1.5 mV.
+     - moderate
+     - The row runs with 2 samples. At ff a static bisection of the latched decisions showed the circuit at fault:
+       stage 3's plain transmission gate leaked up to 2 nA at 125 C while the margin held the stage saturated.
+       Stage 3 of both chains now has the T switch of stage 2.
+     - detector_margin bench (own row detector_margin, 2 samples at tt, ss and ff).
+   * - 26
+     - The extractor configuration never gave its figure at tt and ss, because the extracted offset bench stopped
+       with 'timestep too small'.
+     - moderate
+     - The latch and phase line of row 19.
+     - signoff/gorkey_extractor.toml (own row extractor_offset on the extracted layout).
+   * - 27
+     - signoff/pending labelled transient_robustness as a fault of signoff itself, while its cause lay in the
+       design's events.
+     - minor
+     - The label is gone. The row stays while decks need trtol=1.
+     - signoff/pending.

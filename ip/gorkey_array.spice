@@ -4,7 +4,7 @@
 .subckt gorkey_array_cell line vin col colb vdda vss
 xcell drain vin vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ minimum device, so its threshold mismatch is the fingerprint
 xcoln drain col line vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ drops under 40 mV of 15 uA at ss, where 0.3u dropped 0.3 V and cut the cell gain to 1.4
-xcolp drain colb line vdda sg13_lv_pmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ carries most of the current near the trip point at ss, where the nMOS is nearly off
+xcolp drain colb line vdda sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for its lower threshold (halo), so it conducts from 0.45 V at ss, where the saturated nMOS alone cascoded the cell to 750 kohm
 .ends
 
 * Row of sixteen cells with a switched load
@@ -28,12 +28,12 @@ xcell14 line vin c14 cb14 vdda vss gorkey_array_cell
 xcell15 line vin c15 cb15 vdda vss gorkey_array_cell
 
 * Load and its switch
-xselect top rselb vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u $ 5 mV at 15 uA, ss, so it barely degenerates the load
-xload line vbp top vdda sg13_lv_pmos w=12u l=1u ng=3 ad=3.48p as=3.48p pd=25.74u ps=25.74u $ three units for 15 uA, to bring the output resistance down for settling
+xselect top rselb vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u $ drops a few mV at ss, so it barely degenerates the load
+xload line vbp top vdda sg13_lv_pmos w=16u l=1u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u $ four units for 20 uA, to bring the line resistance down for settling
 
 * Row gate to the output
-xrown line rsel aout vss sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ no DC current, sized for a short RC into the output load
-xrowp line rselb aout vdda sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ covers the upper half of the swing at ss
+xrown line rsel aout vss sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ short, because a longer nMOS leaks the fifteen off rows into aout at ff and 125 C
+xrowp line rselb aout vdda sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ long for its lower threshold (halo), which closes the gate's dead zone near 0.53 V at ss
 
 * Wire estimate of the row line
 cwire line vss 10f

@@ -1,5 +1,5 @@
 * gorkey bit extractor
-.subckt gorkey_extractor vddd vss vbp aout az1 az2 az3 lat rstn bitn
+.subckt gorkey_extractor vddd vss vbp aout az1 az2 az3 strobe lat rstn bitn
 
 * hold the load bias
 * The load gates share vbp with every other stage. Decouple it locally to
@@ -48,9 +48,34 @@ xp3 out3 vbp vddd vddd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58
 xs3n out3 az3 gate3 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ minimum, least injected charge
 xs3p out3 az3n gate3 vddd sg13_lv_pmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ same area as the nMOS
 
-* square the decision
-* The NOR holds its output low while stage 3 autozeroes, so its input at mid rail draws no crossbar current.
-xbit bit out3 az3 vddd vss sg13g2_nor2_1
+* trip point replica for the latch reference
+* The latch gets its own replica, so its kickback never reaches trip, which
+* parks the stage 1 switch.
+xnr ref ref vss vss sg13_lv_nmos w=1u l=0.5u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ copy of the stage 3 input device
+xpr ref vbp vddd vddd sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ copy of the stage 3 load
+
+* decide stage 3 against its trip point
+* The input pair is pMOS, because stage 3 trips at 0.30 to 0.48 V (ff to ss),
+* where an nMOS pair sits below threshold and took 7 ns to decide 1 mV at tt.
+* strobe low resets the latch with every inner node low, so stage 3 drives
+* only a gate whose channel is off while the chain evaluates.
+xstrobeb strobeb strobe vddd vss sg13g2_inv_1
+xlt tail strobeb vddd vddd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ tail, as wide as one input
+xli1 x1 out3 tail vddd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ chain input, 1.9 ns for 1 mV at ss
+xli2 x2 ref tail vddd sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ reference input, as xli1
+xlp1 q1 q2 x1 vddd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ cross-coupled pMOS
+xlp2 q2 q1 x2 vddd sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ as xlp1
+xln1 q1 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ cross-coupled nMOS
+xln2 q2 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u $ as xln1
+xlr1 q1 strobeb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ reset q and x low
+xlr2 q2 strobeb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ as xlr1
+xlr3 x1 strobeb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ as xlr1
+xlr4 x2 strobeb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.087p as=0.087p pd=1.18u ps=1.18u $ as xlr1
+
+* buffer both sides, low in reset
+* q2 gets a buffer of its own that drives nothing, so both q nodes carry the same load.
+xdecide1 bit q1 vddd vss sg13g2_buf_1
+xdecide2 spare q2 vddd vss sg13g2_buf_1
 
 * latch the bit, cleared to 0 until the first pair
 xlatch bitq bitn lat bit rstn vddd vss sg13g2_dfrbp_1

@@ -4,11 +4,11 @@
 .subckt gorkey_regulator_cell vdda vss vin vbp out
 xcell drain vin vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.0435p as=0.0435p pd=0.88u ps=0.88u $ same minimum device as the array cell
 xcoln drain vdda line vss sg13_lv_nmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ array column gate
-xcolp drain vss line vdda sg13_lv_pmos w=2.4u l=0.13u ad=0.696p as=0.696p pd=5.38u ps=5.38u $ array column gate
-xload line vbp top vdda sg13_lv_pmos w=12u l=1u ng=3 ad=3.48p as=3.48p pd=25.74u ps=25.74u $ three vbp units, 15 uA, as the row load
+xcolp drain vss line vdda sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ array column gate
+xload line vbp top vdda sg13_lv_pmos w=16u l=1u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u $ four vbp units, 20 uA, as the row load
 xselect top vss vdda vdda sg13_lv_pmos w=16u l=0.13u ng=4 ad=4.64p as=4.64p pd=34.32u ps=34.32u $ array row switch, held on
-xrown line vdda out vss sg13_lv_nmos w=0.6u l=0.13u ad=0.174p as=0.174p pd=1.78u ps=1.78u $ array row gate
-xrowp line vss out vdda sg13_lv_pmos w=1.2u l=0.13u ad=0.348p as=0.348p pd=2.98u ps=2.98u $ array row gate
+xrown line vdda out vss sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u $ array row gate
+xrowp line vss out vdda sg13_lv_pmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u $ array row gate
 .ends gorkey_regulator_cell
 
 * Amplifier and replica with the feedback node brought out
@@ -55,7 +55,7 @@ xpull4 out vbp vdda vdda sg13_lv_pmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.
 
 * Miller compensation with nulling resistor
 xrz x zero vss rppd w=2u l=55u $ 7.2 kohm, above 1/gm of the driver at every corner, so the zero stays in the left half plane
-xcc zero out cap_cmim w=75u l=75u $ 8.4 pF, crossover 3.6 to 7.6 MHz under the replica pole near 25 MHz
+xcc zero out cap_cmim w=75u l=75u $ 8.4 pF, crossover 3.5 to 5.4 MHz under the replica pole near 10 to 14 MHz
 
 .ends gorkey_regulator_core
 

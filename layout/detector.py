@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw  # noqa: E402
+import latch  # noqa: E402
 import stage  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,9 +17,10 @@ REPLICA = -0.84
 TEE = 9.0
 MARGIN_SWITCHES = (10.0, 12.0)
 SECOND = 22.0
-THIRD = 23.5
-THIRD_COMPLEMENT = 28.6
-BIAS = 29.5
+THIRD = 24.0
+LATCH = 34.0
+LATCH_REPLICA_GAP = 0.8
+BIAS_GAP = 2.2
 
 # Heights, in um
 TRIP = 7.1
@@ -185,37 +187,29 @@ def chain(sign, letter, inputs):
               "park": rows[f"xs{letter}2c"]}
     found, second_trip = stage.tee(canvas, second, AXIS + sign * SECOND, mirror, well_tie=False)
     spines.append(found)
-    parts = {"amplifier": rows[f"xn{letter}3"], "load": rows[f"xp{letter}3"],
-             "switch_n": rows[f"xs{letter}3n"], "switch_p": rows[f"xs{letter}3p"]}
-    spines.append(stage.pair(canvas, parts, AXIS + sign * THIRD, sign < 0, out_down=True))
-    for number, found in enumerate(spines[:2], 1):
+
+    # Draw stage 3 as a third T switch stage, facing away from the axis
+    third = {"amplifier": rows[f"xn{letter}3"], "load": rows[f"xp{letter}3"], "outer_n": rows[f"xs{letter}3bn"],
+             "outer_p": rows[f"xs{letter}3bp"], "inner": rows[f"xs{letter}3a"], "dummy": rows[f"xs{letter}3d"],
+             "park": rows[f"xs{letter}3c"]}
+    found, third_trip = stage.tee(canvas, third, AXIS + sign * THIRD, sign < 0)
+    spines.append(found)
+    for number, found in enumerate(spines, 1):
         drop(f"az{number}", found.az, stage.GATE_PAD)
         drop(f"az{number}n", found.azn, stage.PMOS_GATE_PAD)
 
-    # Step the az3n drop out past the stage before it descends
-    # Run beside the gate spine, it put 0.48 fF of az3n on gate3, and the kick at release moved both thresholds down.
-    found = spines[2]
-    outside = AXIS + sign * THIRD_COMPLEMENT
-    drop("az3", found.az, stage.GATE_PAD)
-    canvas.wire("Metal2", [(found.azn, stage.PMOS_GATE_PAD), (outside, stage.PMOS_GATE_PAD)], stage.SPINE)
-    drop("az3n", outside, stage.PMOS_GATE_PAD)
-
-    # Park both middle nodes on the shared trip point
+    # Park the three middle nodes on the shared trip point
     canvas.wire("Metal1", [trip, (trip[0], TRIP), (AXIS, TRIP)], stage.WIRE)
-    canvas.wire("Metal1", [second_trip, (second_trip[0], TRIP)], stage.WIRE)
-    canvas.stack(second_trip[0], TRIP, "Metal1", "Metal3")
-    canvas.wire("Metal3", [(second_trip[0], TRIP), (AXIS, TRIP)], stage.SPINE)
+    for end in (second_trip, third_trip):
+        canvas.wire("Metal1", [end, (end[0], TRIP)], stage.WIRE)
+        canvas.stack(end[0], TRIP, "Metal1", "Metal3")
+    canvas.wire("Metal3", [(third_trip[0], TRIP), (AXIS, TRIP)], stage.SPINE)
 
-    # Couple stages 2 and 3 through single capacitors, stage 2's centred on its gate spine
+    # Couple stages 2 and 3 through single capacitors, each centred on its gate spine
     for number, capacitor in ((2, f"xc{letter}3"), (3, f"xc{letter}4")):
         found, source = spines[number - 1], spines[number - 2]
         size = float(rows[capacitor][2]["w"].rstrip("u"))
-        if number == 2:
-            left = found.gate - size / 2
-        else:
-            edge = AXIS + sign * THIRD
-            left = edge + 1.0 if sign > 0 else edge - 1.0 - size
-        mim = canvas.mim(rows[capacitor], left, CAPS)
+        mim = canvas.mim(rows[capacitor], found.gate - size / 2, CAPS)
         canvas.wire("Metal2", [(found.gate, found.gate_top), (found.gate, GATE_LANDING)], stage.SPINE)
         canvas.stack(found.gate, GATE_LANDING, "Metal2", "Metal5")
         canvas.top_plate(mim, found.gate, GATE_LANDING)
@@ -234,10 +228,53 @@ def chain(sign, letter, inputs):
     canvas.wire("Metal2", [(margin, MARGIN_JOIN), (margin, ARRAY - 2.5)], stage.WIRE)
     aout = capacitor_array(sign, first.gate, margin)
 
-    # Take the last output down to the logic
+    # Take the last output down to its channel track on Metal4, over the gate crossing on Metal2
     last = spines[-1]
-    drop(f"out{letter}3", last.out, last.out_low)
+    canvas.stack(last.out, stage.PMOS_SWITCH + 0.15, "Metal2", "Metal4")
+    metal4_drop(f"out{letter}3", last.out, stage.PMOS_SWITCH + 0.15)
     return spines, aout
+
+
+def metal4_drop(net, x, y):
+    """Metal4 from (x, y) down to the net's channel track."""
+    track = channel(net)
+    canvas.wire("Metal4", [(x, y), (x, track)], stage.SPINE)
+    canvas.via(x, track, "Via3", pad=0.29)
+    tracks[net][1].append(x)
+
+
+def decision(sign, letter):
+    """The chain's latch beyond stage 3 and its reference replica beyond the latch."""
+    mirror = sign < 0
+    roles = {"tail": "t", "input": "i1", "reference": "i2", "cross_p1": "p1", "cross_p2": "p2", "cross_n1": "n1",
+             "cross_n2": "n2", "reset_q1": "r1", "reset_q2": "r2", "reset_x1": "r3", "reset_x2": "r4"}
+    edge = AXIS + sign * LATCH
+    found = latch.place(canvas, {role: rows[f"xl{letter}{suffix}"] for role, suffix in roles.items()}, edge, mirror)
+    outer = found["span"][0] if mirror else found["span"][1]
+    replica = stage.Stage(canvas, rows[f"xn{letter}r"], rows[f"xp{letter}r"], outer + sign * LATCH_REPLICA_GAP, mirror,
+                          well_tie=False)
+
+    # Tie the replica to the reference input
+    latch.tie_reference(canvas, replica, found)
+
+    # Raise out3 from its track to the chain input on Metal4
+    out3 = found["input"]
+    metal4_drop(f"out{letter}3", *out3)
+    canvas.stack(*out3, "Metal1", "Metal4", pad=0.29)
+
+    # Drop strobeb from the latch bar
+    drop("strobeb", *found["strobeb"], width=latch.METAL)
+
+    # Drop q1 and q2 from the far ends of their crossings, clear of the out3 riser
+    for name in ("q1", "q2"):
+        ends, y = found[name]
+        x = ends[0] if mirror else ends[-1]
+        canvas.via(x, y, "Via3")
+        metal4_drop(f"q{letter}{name[1]}", x, y)
+
+    boxes = (replica.amplifier.box, replica.load.box)
+    end = min(box.left for box in boxes) if mirror else max(box.right for box in boxes)
+    return replica, found["span"], end
 
 
 # Draw the chains with mswn on the pMOS next to stage 1
@@ -246,6 +283,10 @@ def chain(sign, letter, inputs):
 # stage cells leaves on the gate nodes, which otherwise moves both thresholds down.
 up, up_aout = chain(-1, "u", [("xmu2n", "xmu2p"), ("xmu1n", "xmu1p")])
 down, down_aout = chain(1, "d", [("xmd2n", "xmd2p"), ("xmd1n", "xmd1p")])
+
+# Place each latch beyond its stage 3, the two as mirror images
+up_replica, up_span, up_end = decision(-1, "u")
+down_replica, down_span, down_end = decision(1, "d")
 
 # Draw the shared trip point replica on the axis
 replica = stage.Stage(canvas, rows["xnt"], rows["xpt"], AXIS + REPLICA)
@@ -256,7 +297,8 @@ canvas.wire("Metal1", [(drain_p.center().x, drain_p.bottom + 0.1), (drain_p.cent
 canvas.wire("Metal1", [replica.gate_pad, (drain_p.center().x, TRIP)], stage.WIRE)
 
 # Sense the bias current beside the down chain
-bias = stage.Stage(canvas, rows["xbiasn"], rows["xbiasp"], AXIS + BIAS)
+bias_x = down_end + BIAS_GAP
+bias = stage.Stage(canvas, rows["xbiasn"], rows["xbiasp"], bias_x)
 sense_n, sense_p = bias.strip(bias.amplifier, "inner"), bias.strip(bias.load, "inner")
 corner = stage.NWELL[0]
 canvas.wire("Metal1", [(sense_p.center().x, sense_p.bottom + 0.1), (sense_p.center().x, corner), (sense_n.center().x, corner),
@@ -281,16 +323,16 @@ for net, index in (("vmh", 4), ("vml", 5)):
     canvas.label("Metal3", min(xs), y, net)
 
 # Place the standard cells below the channel
-cells = ["xuplow", "xuphigh", "xaz1n", "xaz2n", "xaz3n", "xmswn", "xflag", "xvalid", "xclear", "xlatch", "xdownlow", "xdownhigh"]
-ports = {"sg13g2_inv_1": ["Y", "A"], "sg13g2_nor2_1": ["Y", "A", "B"], "sg13g2_and2_1": ["X", "A", "B"],
+cells = ["xuplow", "xuphigh", "xstrobeb", "xaz1n", "xaz2n", "xaz3n", "xmswn", "xflag", "xvalid", "xclear", "xlatch", "xdownlow", "xdownhigh"]
+ports = {"sg13g2_inv_1": ["Y", "A"], "sg13g2_buf_1": ["X", "A"], "sg13g2_nor2_1": ["Y", "A", "B"], "sg13g2_and2_1": ["X", "A", "B"],
          "sg13g2_a22oi_1": ["Y", "A1", "A2", "B1", "B2"], "sg13g2_dfrbp_1": ["Q", "Q_N", "CLK", "D", "RESET_B"]}
-widths = {"sg13g2_inv_1": 1.44, "sg13g2_nor2_1": 1.92, "sg13g2_and2_1": 2.4, "sg13g2_a22oi_1": 2.88, "sg13g2_dfrbp_1": 13.92}
+widths = {"sg13g2_inv_1": 1.44, "sg13g2_buf_1": 1.92, "sg13g2_nor2_1": 1.92, "sg13g2_and2_1": 2.4, "sg13g2_a22oi_1": 2.88, "sg13g2_dfrbp_1": 13.92}
 block_ports = draw.ports(SCHEMATIC, "gorkey_detector")
 uses = {}
 for nets, _, _ in rows.values():
     for net in nets:
         uses[net] = uses.get(net, 0) + 1
-stub_ports = {"lat", "flagn"}
+stub_ports = {"lat", "flagn", "strobe"}
 x = AXIS - 27.0
 for name in cells:
     nets, cell, _ = rows[name]
@@ -302,14 +344,15 @@ for name in cells:
             continue
         canvas.via(where.x, where.y, "Via1", pad=0.29)
         if net in stub_ports:
-            canvas.wire("Metal2", [(where.x, where.y), (where.x, where.y + 1.0)], stage.SPINE)
-            canvas.label("Metal2", where.x, where.y + 1.0, net)
+            canvas.wire("Metal2", [(where.x, where.y), (where.x, where.y + 1.0)], latch.METAL)
+            canvas.label("Metal2", where.x, where.y + 1.0, net, width=latch.METAL)
             continue
 
         # Rise on Metal4 over the channel, stepping aside on Metal3 where another pin lies right above
         above = [other for label, other in pins.items()
                  if label not in ("VDD", "VSS") and abs(other.x - where.x) < 0.45 and other.y > where.y + 0.2]
-        riser = where.x + 0.6 if above else where.x
+        # Put the riser on the grid, because the buffer pins are centred off it and a 0.2 um line there rounds to 0.195 um
+        riser = round((where.x + 0.6 if above else where.x) / draw.GRID) * draw.GRID
         canvas.stack(where.x, where.y, "Metal1", "Metal3", pad=0.29, inner_pad=PIN_PAD)
         if above:
             canvas.wire("Metal3", [(where.x, where.y), (riser, where.y)], stage.SPINE)
@@ -326,7 +369,7 @@ for net, (y, xs) in tracks.items():
         canvas.label("Metal3", min(xs), y, net)
 
 # Decouple vbp to vddd beside the bias sense
-east_edge = AXIS + BIAS + bias.amplifier.box.width() + 1.0
+east_edge = bias_x + bias.amplifier.box.width() + 1.0
 decap_x = east_edge + 5.5
 decap = canvas.mim(rows["xdecouple"], decap_x, 4.4)
 vbp_y = down[0].vbp[1]
@@ -334,17 +377,17 @@ landing = decap_x - 2.5
 canvas.box("TopMetal1", landing - 0.82, vbp_y - 0.82, decap.left + 1.0, vbp_y + 0.82)
 canvas.via(landing, vbp_y, "TopVia1")
 canvas.stack(landing, vbp_y, "Metal3", "Metal5")
-west = min(found.vbp[0] for found in up)
+west = min([found.vbp[0] for found in up] + [up_replica.vbp[0]])
 canvas.wire("Metal3", [(west, vbp_y), (landing, vbp_y)], stage.SPINE)
 canvas.label("Metal3", west, vbp_y, "vbp")
 canvas.stack(decap.left - 0.3, rail_y, "Metal1", "Metal5")
 
 # Draw the rails, the well and the supply straps
-west, east = 2 * AXIS - unit_left(1, 5) - unit - 4.0, decap.left
+west, east = min(2 * AXIS - unit_left(1, 5) - unit - 4.0, up_span[0] - 6.0), decap.left
 vss_y = sum(stage.VSS_RAIL) / 2
 canvas.box("Metal1", west, stage.VSS_RAIL[0], east, stage.VSS_RAIL[1])
 canvas.box("Metal1", west, stage.VDDD_RAIL[0], east, stage.VDDD_RAIL[1])
-canvas.box("NWell", AXIS - THIRD - stage.WIDTH - 0.4, stage.NWELL[0], AXIS + BIAS + 2.4, stage.NWELL[1])
+canvas.box("NWell", up_end - 0.4, stage.NWELL[0], bias_x + 2.4, stage.NWELL[1])
 canvas.box("Metal1", west, STDCELL_ROW - 0.22, east, STDCELL_ROW + 0.22)
 canvas.box("Metal1", west, STDCELL_ROW + draw.ROW_HEIGHT - 0.22, east, STDCELL_ROW + draw.ROW_HEIGHT + 0.22)
 for strap, low, high in ((west + 0.4, STDCELL_ROW, vss_y), (west + 1.2, STDCELL_ROW + draw.ROW_HEIGHT, rail_y)):

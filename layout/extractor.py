@@ -4,6 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw  # noqa: E402
+import latch  # noqa: E402
 import stage  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +17,9 @@ TRACKS = 15.3
 TRACK_PITCH = 0.8
 GATE_LANDING = 19.9
 CAPS = 21.5
-DECAP_GAP = 8.4
+LATCH_GAP = 8.2
+REPLICA_GAP = 0.8
+DECAP_GAP = 5.5
 DECAP_BOTTOM = 4.4
 INVERTER_A = 0.48
 AZN_TURN = 4.9
@@ -83,26 +86,58 @@ for number, mim in enumerate(capacitors, 1):
         canvas.via(source.out, track, "Via2")
         canvas.wire("Metal3", [(source.out, track), (drop_x, track)], stage.SPINE)
 
-# Square the last stage and latch it
+# Place the latch beside stage 3, clear of the az3n detour, and its reference replica beyond it
+# The latch has a replica of its own, so its kickback stays off trip, which parks the stage 1 switch.
 last = spines[-1]
-nor_x = last.azn + 0.7
-flop_x = nor_x + 1.92
-nor = canvas.stdcell("sg13g2_nor2_1", nor_x, 0, flip=True)
-flop = canvas.stdcell("sg13g2_dfrbp_1", flop_x, 0, flip=True)
+roles = {"tail": "xlt", "input": "xli1", "reference": "xli2", "cross_p1": "xlp1", "cross_p2": "xlp2",
+         "cross_n1": "xln1", "cross_n2": "xln2", "reset_q1": "xlr1", "reset_q2": "xlr2", "reset_x1": "xlr3", "reset_x2": "xlr4"}
+latch_edge = edges[-1] + LATCH_GAP
+found = latch.place(canvas, {role: rows[name] for role, name in roles.items()}, latch_edge)
+replica_edge = found["span"][1] + REPLICA_GAP
+replica = stage.Stage(canvas, rows["xnr"], rows["xpr"], replica_edge, well_tie=False)
+canvas.box("NWell", latch_edge + latch.WELL[1] - 0.1, stage.NWELL[0], replica_edge + 2.4, stage.NWELL[1])
+
+# Tie the replica to the reference input
+latch.tie_reference(canvas, replica, found)
+
+# Feed out3 to the chain input, rising on Metal4
+out3 = found["input"]
 canvas.wire("Metal2", [(last.out, last.out_low), (last.out, 2.95)], stage.SPINE)
 canvas.via(last.out, 2.95, "Via2")
-canvas.wire("Metal3", [(last.out, 2.95), (nor["A"].x, 2.95)], stage.SPINE)
-canvas.via(nor["A"].x, 2.95, "Via2")
-canvas.wire("Metal2", [(nor["A"].x, 2.95), (nor["A"].x, nor["A"].y)], stage.SPINE)
-canvas.via(nor["A"].x, nor["A"].y, "Via1", pad=0.29)
+canvas.wire("Metal3", [(last.out, 2.95), (out3[0], 2.95)], stage.SPINE)
+canvas.via(out3[0], 2.95, "Via3")
+canvas.wire("Metal4", [(out3[0], 2.95), out3], stage.SPINE)
+canvas.stack(*out3, "Metal1", "Metal4", pad=0.29)
 
-canvas.via(last.az, nor["B"].y, "Via2")
-canvas.wire("Metal3", [(last.az, nor["B"].y), (nor["B"].x, nor["B"].y)], stage.SPINE)
-canvas.via(nor["B"].x, nor["B"].y, "Via1", pad=0.29)
-canvas.via(nor["B"].x, nor["B"].y, "Via2")
+# Place the strobe inverter, the two buffers and the flop under the latch
+inverter_x = found["span"][0] + 0.5
+buffer_x = inverter_x + 1.44
+flop_x = buffer_x + 2 * 1.92
+inverter = canvas.stdcell("sg13g2_inv_1", inverter_x, 0, flip=True)
+buffers = [canvas.stdcell("sg13g2_buf_1", buffer_x + number * 1.92, 0, flip=True) for number in range(2)]
+flop = canvas.stdcell("sg13g2_dfrbp_1", flop_x, 0, flip=True)
 
-canvas.via(nor["Y"].x, 1.0, "Via1", pad=0.29)
-canvas.wire("Metal2", [(nor["Y"].x, 1.0), (flop["D"].x, 1.0), (flop["D"].x, flop["D"].y)], stage.SPINE)
+# Bring in strobe and drive strobeb up to the latch bar
+pin = inverter["A"]
+canvas.via(pin.x, pin.y, "Via1", pad=0.29)
+canvas.wire("Metal2", [(pin.x, pin.y), (pin.x, 0.8)], latch.METAL)
+canvas.label("Metal2", pin.x, 0.8, "strobe", width=latch.METAL)
+pin = inverter["Y"]
+canvas.via(pin.x, pin.y, "Via1", pad=0.29)
+canvas.wire("Metal2", [(pin.x, pin.y), (pin.x, latch.STROBE_BAR)], latch.METAL)
+canvas.wire("Metal2", [(pin.x, latch.STROBE_BAR), found["strobeb"]], latch.METAL)
+
+# Drop q1 and q2 to their buffers on Metal4
+for (ends, y), cell in zip((found["q1"], found["q2"]), buffers):
+    pin = cell["A"]
+    canvas.stack(pin.x, y, "Metal3", "Metal4")
+    canvas.wire("Metal4", [(pin.x, y), (pin.x, pin.y)], stage.SPINE)
+    canvas.stack(pin.x, pin.y, "Metal1", "Metal4", pad=0.29)
+
+# Clock the decision into the flop
+pin = buffers[0]["X"]
+canvas.via(pin.x, pin.y, "Via1", pad=0.29)
+canvas.wire("Metal2", [(pin.x, pin.y), (pin.x, 0.8), (flop["D"].x, 0.8), (flop["D"].x, flop["D"].y)], latch.METAL)
 canvas.via(flop["D"].x, flop["D"].y, "Via1", pad=0.29)
 
 # Bring out the clock, the reset and the bit
@@ -112,7 +147,7 @@ for pin, name in ((flop["CLK"], "lat"), (flop["RESET_B"], "rstn"), (flop["Q_N"],
     canvas.label("Metal2", pin.x, 3.0, name)
 
 # Decouple vbp to vddd
-decap = canvas.mim(rows["xdecouple"], edges[-1] + DECAP_GAP, DECAP_BOTTOM)
+decap = canvas.mim(rows["xdecouple"], replica_edge + DECAP_GAP, DECAP_BOTTOM)
 vbp_y = spines[0].vbp[1]
 landing = decap.left - 2.5
 canvas.box("TopMetal1", landing - 0.82, vbp_y - 0.82, decap.left + 1.0, vbp_y + 0.82)

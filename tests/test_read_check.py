@@ -137,22 +137,57 @@ def test_settling_error_is_measured():
     assert result["settle"] == pytest.approx(1.5e-3, rel=1e-6)
 
 
+def judged_read(**changes):
+    bits, flags = truth(DIFFERENCES)
+    return {"bits": bits, "flags": flags, "errors": [], "settle": 1e-4, "vin_step": 1e-6, "vdda_step": 1e-6,
+            "differences": DIFFERENCES, "wake": 4e-6, "current": 2e-4, **changes}
+
+
 def test_figures_take_the_worst_in_either_order():
     print("checking worst-case picks")
-    bits, flags = truth(DIFFERENCES)
-    base = {"bits": bits, "flags": flags, "errors": [], "settle": 1e-4, "vin_step": 1e-6, "vdda_step": 1e-6,
-            "differences": DIFFERENCES, "wake": 4e-6, "current": 2e-4}
-    flipped = dict(base, bits=[1 - b for b in bits], settle=3e-4, wake=4.5e-6, errors=["x", "y"])
-    one_flip = dict(base, bits=[1 - bits[0]] + bits[1:])
-    for order in ([base, flipped, one_flip], [base, one_flip, flipped]):
-        result = check.figures(order)
-        valid = flags.count(0)
-        assert result["flips"] == valid
-        assert result["settle_err_mv"] == pytest.approx(0.3)
-        assert result["wake_us"] == pytest.approx(4.5)
-        assert result["errors"] == 2
+    enrolled = judged_read()
+    bits, flags = enrolled["bits"], enrolled["flags"]
+    flipped = {"bits": [1 - b for b in bits], "flags": flags, "vin_step": 3e-6, "vdda_step": 2e-6}
+    one_flip = {"bits": [1 - bits[0]] + bits[1:], "flags": flags, "vin_step": 2e-6, "vdda_step": 5e-6}
+    for order in ([flipped, one_flip], [one_flip, flipped]):
+        result = check.figures(enrolled, enrolled, order)
+        assert result["flips"] == flags.count(0)
+        assert result["valid_bits"] == flags.count(0)
+        assert result["vin_step_uv"] == pytest.approx(3)
+        assert result["vdda_step_uv"] == pytest.approx(5)
+        assert result["settle_err_mv"] == pytest.approx(0.1)
+        assert result["wake_us"] == pytest.approx(4)
         assert result["active_ua"] == pytest.approx(200)
         assert result["min_diff_mv"] == pytest.approx(4)
+
+
+def test_figures_come_from_the_judged_read():
+    print("checking that function, wake and current come from the judged read")
+    enrolled = judged_read()
+    judged = judged_read(errors=["x", "y"], wake=4.5e-6, current=3e-4, settle=3e-4)
+    result = check.figures(judged, enrolled, [judged, enrolled])
+    assert result["errors"] == 2
+    assert result["wake_us"] == pytest.approx(4.5)
+    assert result["active_ua"] == pytest.approx(300)
+    assert result["settle_err_mv"] == pytest.approx(0.3)
+    assert result["flips"] == 0
+    assert check.figures(judged_read(wake=None), enrolled, [enrolled])["wake_us"] == float("inf")
+
+
+def test_a_single_read_gives_no_flips():
+    result = check.figures(judged_read(errors=["x"]))
+    assert "flips" not in result
+    assert result["errors"] == 1 and result["wake_us"] == pytest.approx(4)
+    assert result["valid_bits"] == truth(DIFFERENCES)[1].count(0)
+
+
+def test_corner_read_is_found_by_supply_and_temperature():
+    print("checking the choice of the judged read")
+    assert plan.corner_read(1.2, 27) == 0
+    assert plan.CONDITIONS[plan.corner_read(1.08, -40)][0] == "low_cold"
+    assert plan.CONDITIONS[plan.corner_read(1.32, 125)][0] == "high_hot"
+    with pytest.raises(ValueError):
+        plan.corner_read(1.2, 125)
 
 
 def test_flagged_bits_do_not_count_as_flips():
@@ -174,7 +209,7 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     renamed.write_text(" time v(other)\n 0 1\n 1 2\n")
     with pytest.raises(check.ReadError):
         check.read_waves(renamed)
-    statics = tmp_path / "static0.txt"
+    statics = tmp_path / "static.txt"
     hold = plan.STATIC_HOLD
     rows = [" time " + " ".join(check.STATIC_COLUMNS), " 0 0 0"]
     for visit in range(32):
@@ -213,16 +248,40 @@ def test_reading_a_written_file(tmp_path):
     assert again.at("v(bit)", plan.pair_times(AFTER, 0)["latch"] + 0.4e-6) == pytest.approx(1.2 * truth(DIFFERENCES)[0][0])
 
 
-def test_a_single_read_gives_no_flips():
-    bits, flags = truth(DIFFERENCES)
-    base = {"bits": bits, "flags": flags, "errors": [], "settle": 1e-4, "vin_step": 1e-6, "vdda_step": 1e-6,
-            "differences": DIFFERENCES, "wake": 4e-6, "current": 2e-4}
-    result = check.figures([base])
-    assert "flips" not in result
-    assert result["errors"] == 0 and result["wake_us"] == pytest.approx(4)
-
-
 def test_main_needs_the_corner_supply(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert check.main() == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    assert check.main() == 1
+
+
+def test_main_judges_the_corner_read_and_counts_flips(tmp_path, monkeypatch, capsys):
+    print("checking a whole run folder at ss")
+    statics = statics_for(DIFFERENCES)
+    bits, flags = truth(DIFFERENCES)
+    rows = [" time " + " ".join(check.STATIC_COLUMNS), " 0 0.6 0.6"]
+    for visit, position in enumerate(plan.static_order(len(ADDRESSES))):
+        when = plan.static_sample(visit)
+        aout = statics[ADDRESSES[position]][0]
+        rows += [f" {when - 1e-9:.9e} {aout:.6f} 0.6", f" {when + 1e-9:.9e} {aout:.6f} 0.6"]
+    (tmp_path / "static.txt").write_text("\n".join(rows) + "\n")
+    flipped = list(bits)
+    valid = flags.index(0)
+    flipped[valid] = 1 - flipped[valid]
+    for index, (name, volts, _, offset) in enumerate(plan.CONDITIONS):
+        waves = synthetic(statics, offset, flipped if name == "high_hot" else bits, flags, volts=volts)
+        lines = [" time " + " ".join(check.COLUMNS)]
+        lines += [" ".join(f"{v:.9e}" for v in [t] + [waves.columns[n][i] for n in check.COLUMNS]) for i, t in enumerate(waves.time)]
+        (tmp_path / f"read{index}.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(check.plan, "challenge", lambda: ADDRESSES)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert check.main(["--reread"]) == 0
+    printed = capsys.readouterr().out
+    assert "judging read 1 (low_cold" in printed
+    assert "errors = 0" in printed and "flips = 1" in printed
+    assert f"valid_bits = {flags.count(0)}" in printed

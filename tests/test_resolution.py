@@ -62,15 +62,15 @@ def fake_simulator(outputs, bit=None, flag=1, garble=None, length=None):
     def simulate(folder, name, text):
         if name == "sweep":
             if garble != "sweep_missing":
-                write_static(folder / "static0.txt", resolution.SWEEP, outputs)
+                write_static(folder / "static.txt", resolution.SWEEP, outputs)
             if garble == "sweep_garbled":
-                (folder / "static0.txt").write_text("time v(xdut.aout) v(xdut.vin)\n0 0.6 0.6\n1e-6 overflow 0.6\n")
+                (folder / "static.txt").write_text("time v(xdut.aout) v(xdut.vin)\n0 0.6 0.6\n1e-6 overflow 0.6\n")
             return 1.0
         pair = [int(word) for word in re.search(r"cells (\d+) and (\d+)", text).groups()]
         read_outputs = dict(outputs)
         if garble == "other_die":
             read_outputs[pair[1]] += 1e-3
-        write_static(folder / "static0.txt", pair, read_outputs)
+        write_static(folder / "static.txt", pair, read_outputs)
         expected = int(outputs[pair[1]] > outputs[pair[0]])
         if garble != "read_missing":
             write_read(folder / "read0.txt", pair, read_outputs, expected if bit is None else bit, flag, length)
@@ -128,7 +128,7 @@ def test_no_pair_above_the_floor_raises():
 def test_sweep_deck_keeps_only_the_static_run():
     print("checking the sweep deck")
     text = resolution.sweep_deck(".include header.spice")
-    assert "wrdata static0.txt" in text
+    assert "wrdata static.txt" in text
     assert "read0.txt" not in text
     assert text.count("\ntran ") == 1
 
