@@ -359,6 +359,14 @@ Read run over its CPU budget
    makes one read at the corner's own supply and temperature with its static run, and the enrolment with the four
    re-reads runs outside CI (make reread). reread_flips stays open until then.
 
+Re-read out of CI again
+   The read bench was first made to enrol and re-read at every corner, with the default truncation control and a
+   20 ns largest step. Every read at tt then stopped 13 to 18 ns after a release (transient_robustness). With
+   trtol=1 and a 5 ns largest step a single corner read costs 24 to 32 CPU minutes (CI run of commit 57cf178), so
+   enrolment with four re-reads would cost over two CPU hours a run. The CI read bench therefore reads once at the
+   corner's own supply and temperature, and benches/reread.sp holds the re-read for make reread. With the row
+   path repaired, the quasi-static run holds each address 0.9 us instead of 2 us.
+
 Time step failures at comparator decisions
    Reads, the threshold bench and the comparator benches stop with 'timestep too small' at phase-block edges and at
    comparator decisions, in 20 to 40 percent of runs with ngspice's default truncation control, and the threshold

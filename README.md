@@ -33,32 +33,34 @@ A read runs at 1 MHz, two cycles a pair. az changes on rising clk edges and the 
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone at commit b453ddf with an empty HOME (exit 0, SIGNOFF OPEN for gorkey.toml and the extractor, SIGNOFF PASS for the detector), in ngspice with the kit's models. A hand run of `signoff run signoff/gorkey.toml -j 6 --out build/full` before that commit gave the same figures. The extractor and the detector are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic, and signoff still marks the rows "met on the schematic". Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. Rows that are not met stand in signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a fresh clone at commit 57cf178 with an empty HOME, in ngspice 45 with the kit's models. That run ended in SIGNOFF FAIL for gorkey.toml, because the two missed ff rows below were not yet in signoff/pending, and the files changed since are signoff/pending and the documents. The extractor and the detector are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic, and signoff still marks the rows "met on the schematic". Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function_typical, function (errors) | 0 | 0 in both samples | 0 in both samples | 0 in both samples | read |
-| wake (us) | at most 5 | 3.999 | 3.999 | 3.999 | read |
-| active_current (uA) | at most 600 | 227.0 to 231.3 | | | read |
-| reread_flips (bits) | at most 1 | not run in CI | not run in CI | not run in CI | make reread |
+| function_typical, function (errors) | 0 | 0 in both samples | 0 in both samples | 0 in sample 2, no figure in sample 1 (ngspice stops at 35.01 us) | read |
+| wake (us) | at most 5 | 4.001 | 4.002 | 4.001 in sample 2, no figure in sample 1 | read |
+| active_current (uA) | at most 600 | 274.2 to 279.3 | | | read |
+| reread_flips (bits) | at most 1 | not run | not run | not run | make reread |
 | powerdown_current (uA) | at most 2 | | | 0.384 | pd |
-| flag_threshold (%) | at most 25 | 2.0 to 6.5 | 6.9 to 15.5 | 9.9 to 14.7 | threshold |
-| loop_phase_margin (deg) | at least 45 | 76.3 | 91.5 | 52.0 | loop |
-| loop_gain_margin (dB) | at least 10 | 15.0 | 11.5 | 12.1 | loop |
-| regulator_startup (us) | at most 1.5 | 0.75 | 0.97 | 0.74 | startup |
-| regulator_headroom (mV, own row) | at least 50 | 312 to 357 | 200 to 249 | 426 to 464 | loop |
-| regulator_offset (mV sigma, own row) | at most 3 | 1.43 | 1.47 | | loop |
-| aout_settling (mV, own row) | at most 1 | 0.064 to 0.137 | 0.002 to 0.082 | 0.31 to 0.39 | settle |
-| extractor_offset (mV, own row) | at most 1 | 0.10 to 0.12 | 0.039 | 0.35 to 0.37 | offset |
-| extractor_offset (mV, own row), extractor configuration | at most 1 | no figure, ngspice stops | no figure, ngspice stops | 0.37 | offset |
-| detector_margin (mV, own row) | at most 1.5 | 1.30 | 1.16 | 0.79 | detector_margin |
+| flag_threshold (%) | at most 25 | 0.70 to 4.96 | 6.66 to 12.72 | 8.04 to 11.57 | threshold |
+| loop_phase_margin (deg) | at least 45 | 74.1 | 91.8 | 47.1 | loop |
+| loop_gain_margin (dB) | at least 10 | 17.3 | 14.6 | 11.4 | loop |
+| regulator_startup (us) | at most 1.5 | 0.85 | 1.09 | 0.85 | startup |
+| regulator_headroom (mV, own row) | at least 50 | 269 to 316 | 163 to 213 | 380 to 420 | loop |
+| regulator_offset (mV sigma, own row) | at most 3 | 1.42 | 1.46 | | loop |
+| aout_settling (mV, own row) | at most 1 | 0.007 to 0.26 | 0.002 to 0.87 | 0.015 to 0.27 | settle |
+| extractor_offset (mV, own row) | at most 1 | 0.039 | 0.008 to 0.023 | 0.12 to 0.13 | offset |
+| detector_margin (mV, own row) | at most 1.5 | 1.32 | 1.22 to 1.32 | 0.53 to 0.65 | detector_margin |
 | flag_failsafe (pairs read valid with iref open, own row) | 0 | 0 | 0 | 0 | iref_open |
+| margin_50, margin_25 (mV, own rows) | 44 to 56, 22 to 28 | 50.10, 25.05 | 53.35, 26.67 | 46.52, 23.26 | margin |
+| reset_release_after, reset_release_before (us, own rows) | 1 to 2 | 1.998, 1.002 | 1.998, 1.002 | 1.998, 1.002 | power |
+| header_drop_analog, header_drop_digital (mV, own rows) | at most 15 | 6.9 | 10.6 | 5.8 | power |
 
-The row marked extractor configuration comes from an earlier `signoff run signoff/gorkey_extractor.toml` on the same layout, whose offset bench stops with 'timestep too small' at tt and ss where the same bench in gorkey.toml runs to its end. That configuration and `signoff run signoff/gorkey_detector.toml` also found no DRC error and an LVS match for both blocks (extractor 1,726 um2, detector 6,770 um2). The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation.
+The read bench reads each die once at the corner's own supply and temperature, with its quasi-static run of the 32 addresses held 0.9 us each. Five of the six reads ran to their end with no bit or flag error. The ff read of sample 1 stopped with 'timestep too small' at 35.01 us, 13 ns after the last pair's release, where a Schmitt trigger of the phase line snaps, so function and wake have no figure there (signoff/pending). The dies read 1100000010101011 (sample 1, tt and ss) and 0101001011101110 (sample 2, tt and ss), and 0101001011101100 at ff. The bench also prints, for each read, the smallest static pair difference (59.0 and 12.7 mV at tt, 15.3 and 4.1 mV at ss, 4.0 mV at ff), the worst aout error 0.4 us after an address change against the quasi-static value (0.26 and 0.27 mV at tt, 0.17 and 1.19 mV at ss, 0.41 mV at ff), the largest vin step between the two sampling instants of a pair (7.6 to 8.2 uV at tt, 17.7 to 27.5 uV at ss, 6.2 uV at ff) and the largest vdda step (94 to 172 uV at tt, 236 to 349 uV at ss and 32 uV at ff, against a 30 uV budget, vdda_step in signoff/pending). The re-read (enrolment at 1.2 V and 27 C and four re-reads at the supply and temperature extremes) is benches/reread.sp, run by `make reread` on the extracted comparators. It has not been run on these circuits, so reread_flips has no figure. `make dies` last ran on the schematics of an earlier release.
 
-Each of the two dies reads the same bits at tt, ss and ff (1100000010101011 for sample 1 and 0101001011101100 for sample 2). The read bench also prints, for each read, the smallest static pair difference (61.7 and 7.6 mV at tt, 13.7 and 3.7 mV at ss, 46.5 and 15.9 mV at ff), the worst aout error 0.4 us after an address change against the quasi-static value (0.15 mV at tt, 0.22 and 6.46 mV at ss, 0.56 to 0.64 mV at ff), the largest vin step between the two sampling instants of a pair (4.8 to 5.0 uV at tt, 10 to 17 uV at ss, 0.8 to 1.0 uV at ff) and the largest vdda step (80 to 161 uV at tt, 190 to 307 uV at ss and 24 to 79 uV at ff, against a 30 uV budget). The 6.46 mV at ss is a slow upward step of one pair (read_settling in signoff/pending). It shows up now because the quasi-static run visits the addresses in another order than the read. `make dies` read six more dies at tt once on the schematics of an earlier release (mismatch seed 2, samples 20001 to 20006): every read ran to its end with 0 errors.
+The two drawn blocks were checked by `signoff run` on their own configurations in the same clone after that run, because `make test` stops at the first configuration that fails. The extractor's configuration met extractor_offset on its extracted layout at tt, ss and ff, and the detector's met detector_margin, each with no DRC error and an LVS match (extractor 2,151 um2, detector 8,551 um2). Both ended in SIGNOFF PASS. Without mismatch, the extracted extractor's offset is 0.023, 0.008 and 0.10 mV at tt, ss and ff, and the extracted detector's margin error 1.30, 1.21 and 0.68 mV. The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation.
 
-A read run, one read of 16 pairs with its quasi-static run of the 32 addresses, took 36 to 38 CPU minutes at tt and ff and 44 to 46 at ss, with 4.4 to 4.5 Newton iterations an accepted point and 26 to 28% of its points rejected, against the 25 minutes of the plan. The whole-circuit transient costs about 40 CPU seconds a simulated microsecond under the workarounds of signoff/pending (trtol=1 and a 5 ns step limit), almost all of it in evaluating the PSP transistors. Enrolment with four re-reads would take about three CPU hours a run, so it is left to `make reread` and reread_flips stays open. The CI run made 149 ngspice runs with 516 CPU minutes in all, against the 200 minutes of the plan, and took 71 minutes on 8 cores, so a 2-core machine would overrun CI's 120 minutes (ci_cpu_budget in signoff/pending).
+A corner read run took 24 to 32 CPU minutes (CPU monitor), 28 to 37 minutes by its own rusage for the runs that finished, with 4.2 to 4.4 Newton iterations an accepted point and 23 to 26% of its points rejected. A threshold run took 41 to 100 CPU seconds, 136 CPU minutes for all 90. Both still run with trtol=1 (transient_robustness in signoff/pending), because without it the release triggers of the phase line stop the threshold bench at ss in 4 of 6 samples. The run of gorkey.toml made 166 ngspice runs with 465 CPU minutes and took 59 minutes on 8 cores, against the 200 CPU minutes of the plan (ci_cpu_budget in signoff/pending).
 
 ## Tools
 
