@@ -56,7 +56,7 @@ The figures below come from one run of `.ci/run` on a fresh clone at commit 57cf
 | reset_release_after, reset_release_before (us, own rows) | 1 to 2 | 1.998, 1.002 | 1.998, 1.002 | 1.998, 1.002 | power |
 | header_drop_analog, header_drop_digital (mV, own rows) | at most 15 | 6.9 | 10.6 | 5.8 | power |
 
-The read bench reads each die once at the corner's own supply and temperature, with its quasi-static run of the 32 addresses held 0.9 us each. Five of the six reads ran to their end with no bit or flag error. The ff read of sample 1 stopped with 'timestep too small' at 35.01 us, 13 ns after the last pair's release, where a Schmitt trigger of the phase line snaps, so function and wake have no figure there (signoff/pending). The dies read 1100000010101011 (sample 1, tt and ss) and 0101001011101110 (sample 2, tt and ss), and 0101001011101100 at ff. The bench also prints, for each read, the smallest static pair difference (59.0 and 12.7 mV at tt, 15.3 and 4.1 mV at ss, 4.0 mV at ff), the worst aout error 0.4 us after an address change against the quasi-static value (0.26 and 0.27 mV at tt, 0.17 and 1.19 mV at ss, 0.41 mV at ff), the largest vin step between the two sampling instants of a pair (7.6 to 8.2 uV at tt, 17.7 to 27.5 uV at ss, 6.2 uV at ff) and the largest vdda step (94 to 172 uV at tt, 236 to 349 uV at ss and 32 uV at ff, against a 30 uV budget, vdda_step in signoff/pending). The re-read (enrolment at 1.2 V and 27 C and four re-reads at the supply and temperature extremes) is benches/reread.sp, run by `make reread` on the extracted comparators. It has not been run on these circuits, so reread_flips has no figure. `make dies` last ran on the schematics of an earlier release.
+The read bench reads each die once at the corner's own supply and temperature, with its quasi-static run of the 32 addresses held 0.9 us each. Five of the six reads ran to their end with no bit or flag error. The ff read of sample 1 stopped with 'timestep too small' at 35.01 us, 13 ns after the last pair's release, where a Schmitt trigger of the phase line snaps, so function and wake have no figure there (signoff/pending). The dies read 1100000010101011 (sample 1, tt and ss) and 0101001011101110 (sample 2, tt and ss), and 0101001011101100 at ff. The bench also prints, for each read, the smallest static pair difference (59.0 and 12.7 mV at tt, 15.3 and 4.1 mV at ss, 4.0 mV at ff), the worst aout error 0.4 us after an address change against the quasi-static value (0.26 and 0.27 mV at tt, 0.17 and 1.19 mV at ss, 0.41 mV at ff), the largest vin step between the two sampling instants of a pair (7.6 to 8.2 uV at tt, 17.7 to 27.5 uV at ss, 6.2 uV at ff) and the largest vdda step (94 to 172 uV at tt, 236 to 349 uV at ss and 32 uV at ff, against a 30 uV budget, vdda_step in signoff/pending). The re-read (enrolment at 1.2 V and 27 C and four re-reads at the supply and temperature extremes) is benches/reread.sp, run by `make reread` on the extracted comparators. It has not been run on these circuits, so reread_flips has no figure. `make dies` read six more dies at tt once on commit 2e94da9, with the extracted comparators (mismatch seed 2, samples 20001 to 20006): every read ran to its end with 0 errors, 10 to 16 valid bits, smallest pair differences of 3.5 to 62.2 mV and a wake of 3.998 to 4.001 us.
 
 The two drawn blocks were checked by `signoff run` on their own configurations in the same clone after that run, because `make test` stops at the first configuration that fails. The extractor's configuration met extractor_offset on its extracted layout at tt, ss and ff, and the detector's met detector_margin, each with no DRC error and an LVS match (extractor 2,151 um2, detector 8,551 um2). Both ended in SIGNOFF PASS. Without mismatch, the extracted extractor's offset is 0.023, 0.008 and 0.10 mV at tt, ss and ff, and the extracted detector's margin error 1.30, 1.21 and 0.68 mV. The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation.
 
