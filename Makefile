@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all benches check-benches layout rules pictures unit signoff test read reread dies resolution crossings clean
+.PHONY: all benches check-benches layout rules pictures datasheet unit signoff test read reread reread-split dies resolution crossings clean
 
 all: benches layout
 
@@ -36,6 +36,26 @@ rules: layout
 pictures: layout
 	$(PYTHON) layout/plot.py
 
+# Datasheet inputs in a signoff output folder (build/signoff/NAME after signoff run, the --out of signoff sim)
+RUN ?= build/signoff/gorkey
+DATASHEET_VALUES ?= $(RUN)/spec/values.csv
+DATASHEET_WAKE ?= $(RUN)/spec/read/tt_sample_1/read0.txt
+DATASHEET_STARTUP ?= $(RUN)/spec/startup/tt/startup.txt
+DATASHEET_LOOP ?= $(RUN)/spec/loop/tt/loop.txt
+DATASHEET_DIES ?= $(RUN)/spec/dies/tt
+WAKE_VECTORS ?= v(rstn),v(xdut.vin),v(xdut.vdda),v(bit),v(flag)
+
+# Redraw the datasheet curves and the corner table into doc/ from one signoff run
+datasheet:
+	@for input in $(DATASHEET_VALUES) $(DATASHEET_WAKE) $(DATASHEET_STARTUP) $(DATASHEET_LOOP) \
+	    $(DATASHEET_DIES)/responses.csv $(DATASHEET_DIES)/aout_die1.txt; do \
+	  if [ ! -s "$$input" ]; then echo "datasheet: missing $$input (give the signoff run as RUN=DIR)"; exit 1; fi; \
+	done
+	$(PYTHON) doc/plots.py --out doc --config signoff/gorkey.toml --values $(DATASHEET_VALUES) \
+	  --wake $(DATASHEET_WAKE) --wake-vectors '$(WAKE_VECTORS)' --wake-end 7 \
+	  --startup $(DATASHEET_STARTUP) --loop $(DATASHEET_LOOP) \
+	  --responses $(DATASHEET_DIES)/responses.csv --aout $(DATASHEET_DIES)/aout_die1.txt
+
 unit:
 	$(PYTHON) -m pytest -v tests
 
@@ -57,6 +77,14 @@ resolution: benches layout
 # Enrol at 1.2 V and 27 C and re-read at the four supply and temperature extremes (hours of CPU, so outside CI)
 reread: benches layout
 	$(SIGNOFF) sim benches/offline.toml read --corner tt,ss,ff --out build/reread
+
+# Read the same dies as separate runs, enrolment and the four extremes side by side, and count the flips
+REREAD_CORNERS ?= tt,ss,ff
+REREAD_JOBS ?= 8
+reread-split: benches layout
+	$(SIGNOFF) sim signoff/gorkey.toml read --corner $(REREAD_CORNERS) --at vdd=1.2 --at temp=27 -j $(REREAD_JOBS) --out build/reread_split/enrol
+	$(SIGNOFF) sim signoff/gorkey.toml read --corner $(REREAD_CORNERS) --at vdd=1.08,1.32 --at temp=-40,125 -j $(REREAD_JOBS) --out build/reread_split/extremes
+	$(PYTHON) tools/reread.py build/reread_split/enrol build/reread_split/extremes
 
 # Read six dies at typical, beyond the two of CI
 dies: benches layout

@@ -68,6 +68,9 @@ let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 let loop_dc_db = loop_db[0]
 
+* keep the loop response for the datasheet
+wrdata loop.txt loop_db loop_deg
+
 * find the replica output pole
 let rep_db = db(ac1.rep_ac/ac1.replica_gain)
 meas ac replica_pole_hz when rep_db=-3 fall=1

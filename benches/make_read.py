@@ -5,7 +5,13 @@ from pathlib import Path
 
 import readplan as plan
 
-INPUTS = ["pd", "clk", "az", "msel"] + [f"a{bit}" for bit in range(8)]
+INPUTS = ["pd", "clk"]
+SEQUENCED = [f"a{bit}" for bit in range(7, -1, -1)] + ["az", "msel"]
+RESULTS = ["taken", "strobe", "pair_bit", "pair_flag"]
+
+# Give every bridge and the gateway 1 ps, not XSPICE's default 1 ns, to keep the sequencer's edges at the pins
+# within a few picoseconds of the PWL bench's
+DIGITAL_DELAY = 1e-12
 
 
 def ns(seconds):
@@ -23,11 +29,9 @@ def pwl(points):
 
 
 def static(name, addresses):
-    """An input's level in the quasi-static run: pd low, az high, msel high, the address of the idx-th visit."""
+    """A sequenced input's level in the quasi-static run: az high, msel high, the address of the idx-th visit."""
     if name in ("az", "msel"):
         return "v(opmode)"
-    if not name.startswith("a"):
-        return "0"
     bit = int(name[1:])
     visits = [addresses[position] for position in plan.static_order(len(addresses))]
     table = ", ".join(f"{visit - 0.4:g}, {address >> bit & 1}, {visit + 0.4:g}, {address >> bit & 1}"
@@ -45,12 +49,10 @@ def positions(count):
 
 
 def steps(offset, addresses):
-    """The unit waveforms of every input for one pd phase."""
+    """The unit waveforms of pd and clk for one pd phase."""
     pairs = len(addresses) // 2
     fall, first, last = plan.pd_fall(offset), plan.first_pair(offset), plan.stop(offset, pairs)
-    waves = {name: [(0, 0)] for name in INPUTS}
-    waves["pd"] = [(0, 1), (fall, 0)]
-    waves["msel"] = [(0, 1)]
+    waves = {"pd": [(0, 1), (fall, 0)]}
 
     # Run the clock from the start, rising on whole microseconds
     clock, time = [(0, 0)], plan.PERIOD
@@ -58,17 +60,13 @@ def steps(offset, addresses):
         clock += [(time, 1), (time + plan.PERIOD / 2, 0)]
         time += plan.PERIOD
     waves["clk"] = clock
-
-    # Hold az high through reset, then two cycles a pair
-    waves["az"] = [(0, 1)]
-    for pair in range(pairs):
-        times = plan.pair_times(offset, pair)
-        waves["az"] += [(times["release"], 0), (times["latch"], 1)]
-        for which, address in (("first", addresses[2 * pair]), ("second", addresses[2 * pair + 1])):
-            for bit in range(8):
-                waves[f"a{bit}"].append((times[which], address >> bit & 1))
     assert first > fall
     return waves
+
+
+def memory(addresses):
+    """The gateway's memory file on one line: the pair count, then the addresses in read order, in hex."""
+    return " ".join(f"{word:02x}" for word in [len(addresses) // 2, *addresses])
 
 
 def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
@@ -88,7 +86,7 @@ def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
              "vpin refout iref 0",
              "cref refdiode refsup 1p",
              "",
-             "* Stimuli: unit waveforms for pd falling after (a) and before (b) a clk edge",
+             "* Stimuli: unit waveforms of pd and clk for pd falling after (a) and before (b) a clk edge",
              "vphase phase 0 1"]
     after, before = steps(+2e-9, addresses), steps(-2e-9, addresses)
     lines += ["", "* Quasi-static run: opmode 1 wakes the macro, holds it in autozero and steps idx through the challenge, first addresses first",
@@ -97,13 +95,28 @@ def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
     for name in INPUTS:
         lines += [f"v{name}a {name}_a 0 {pwl(after[name])}",
                   f"v{name}b {name}_b 0 {pwl(before[name])}",
-                  f"b{name}op {name}_op 0 v={static(name, addresses)}",
-                  f"b{name} {name}_in 0 v=v(bench)*((1-v(opmode))*(v(phase)*v({name}_a)+(1-v(phase))*v({name}_b))+v({name}_op))",
+                  f"b{name} {name}_in 0 v=v(bench)*((1-v(opmode))*(v(phase)*v({name}_a)+(1-v(phase))*v({name}_b)))",
+                  f"xdrive_{name} {name} {name}_in bench 0 sg13g2_buf_2"]
+    delay = f"{DIGITAL_DELAY * 1e12:g}p"
+    lines += ["",
+              "* Gateway and sequencer, fed by the macro's clk, rstn, bit and flag, drive the address, az and msel",
+              "* through 0.1 ns edges and the bench buffers. Each tran starts the library afresh, in reset until rstn rises.",
+              f".model into adc_bridge(in_low={{vdd / 2}} in_high={{vdd / 2}} rise_delay={delay} fall_delay={delay})",
+              "abridge [clk rstn bit flag] [dclk drstn dbit dflag] into",
+              f'.model gateway d_cosim simulation="./read_gateway.so" delay={delay}',
+              "agateway [dclk drstn dbit dflag]",
+              "+ [" + " ".join(f"d{name}" for name in SEQUENCED + RESULTS) + "] gateway",
+              ".model unit dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=0.1n t_fall=0.1n)",
+              "adac [" + " ".join(f"d{name}" for name in SEQUENCED) + "]",
+              "+ [" + " ".join(f"{name}_seq" for name in SEQUENCED) + "] unit"]
+    for name in SEQUENCED:
+        lines += [f"b{name}op {name}_op 0 v={static(name, addresses)}",
+                  f"b{name} {name}_in 0 v=v(bench)*((1-v(opmode))*v({name}_seq)+v({name}_op))",
                   f"xdrive_{name} {name} {name}_in bench 0 sg13g2_buf_2"]
     lines += ["",
-              "* Tighten the truncation error control, because ngspice's Newton solve can still run away where a release",
-              "* trigger of the phase line snaps (see the design notes)",
-              ".option trtol=1",
+              "* Integrate with gear. Trapezoidal steps stopped an ff read at a release of the phase line, and ngspice",
+              "* already holds trtol at 1 because the gateway is an XSPICE device (see the design notes).",
+              ".option method=gear",
               "",
               "* Macro, with kit inputs as the loads on bit and flag",
               "xdut vdd 0 pd clk iref msel az a0 a1 a2 a3 a4 a5 a6 a7 bit flag rstn gorkey",
@@ -114,6 +127,14 @@ def deck(addresses, challenge_name, conditions=plan.CONDITIONS, header=""):
               "save v(bit) v(flag) v(rstn) v(xdut.aout) v(xdut.vin) v(xdut.vdda) v(xdut.vddd) vsup#branch vpin#branch",
               "set wr_singlescale",
               "set wr_vecnames",
+              "",
+              "* Build the gateway into this folder and write the challenge that it presents",
+              f"echo {memory(addresses)} > read_challenge.mem",
+              "shell bash $ROOT/tb/read_build.sh",
+              "if $shellstatus > 0",
+              '  echo "Error: the read gateway did not build"',
+              "  quit",
+              "end",
               "",
               "* Hold each address of the challenge at the corner's own supply and temperature",
               "alter vopmode dc=1",

@@ -38,6 +38,12 @@ xload_flag flag_load flag bench 0 sg13g2_inv_1
 .control
 save v(xdut.vin) v(xdut.vdda) v(xdut.vddd)
 tran 1n 5u 0 5n uic
+
+* keep the start-up waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(xdut.vin) v(xdut.vdda) v(xdut.vddd)
+
 meas tran vin_final_v find v(xdut.vin) at=5u
 meas tran vdda_final_v find v(xdut.vdda) at=5u
 

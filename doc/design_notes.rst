@@ -427,6 +427,37 @@ Settling of the slowest cell
    cell's residue 0.4 us after it is selected, and steps into the slowest cell from the cell farthest from it, once
    in autozero and once in evaluation. This found the 8.4 mV at ss described under the inverter array.
 
+Static holds against 5 us holds
+   Each address of the quasi-static run is held 0.9 us. To show that this is long enough, the static runs of both
+   samples at ss and ff were repeated with 5 us holds (scratch copies of the read deck, extracted comparators,
+   trtol=1) and compared with the static.txt of the CI run of commit 57cf178. The largest difference over the 32
+   addresses is 0.026 and 0.037 mV at ss and 0.0003 and 0.0002 mV at ff, within the 0.1 mV asked of the reference.
+
+Released comparators on a finite vddd
+   Without trtol=1 the threshold bench at ss still stopped in 18 of 30 samples, each time where a release trigger of
+   the phase line snaps (1.53 to 1.56 us and 3.53 to 3.58 us). Scratch copies of the bench (schematic blocks,
+   failing samples only) narrowed it down. With vddd from an ideal source all 8 failing samples ran to their end,
+   and so did the comparators alone on an ideal rail, but the comparators alone on a 25 ohm, 20 pF rail failed all 8.
+   Kit buffers after the phase outputs made it worse (28 of 30 stopped). So the failure needs the high-gain chains,
+   just released, on a supply of finite impedance, where one Newton solve across the trigger's edge couples every
+   chain through vddd. With gear integration, no trtol and a 2 ns largest step the same bench ran 30 of 30 samples
+   at ss to their end (flag threshold error 6.57 to 12.59%), at about 81 CPU s a run. With a 10 ns largest step
+   gear still stopped 4 of 4 samples near 1.515 us, and at tt gear had stopped the offset and detector_margin
+   benches once each. The threshold bench keeps trapezoidal integration with trtol=1 until gear is shown at tt and
+   ff as well.
+
+Gateway and sequencer in the read
+   The read bench now drives a[7:0], az and msel from the synthesizable sequencer and a small gateway
+   (tb/read_gateway.sv), built for ngspice's d_cosim by vlnggen with Verilator. Icarus Verilog was tried first. The
+   read deck runs two transients, the quasi-static run and the read, and the Icarus library could not be started a
+   second time in one ngspice session, while the Verilator library starts afresh with each tran. The bridges and
+   the gateway switch with 1 ps delays, so the pins see the sequencer's edges within a few picoseconds of the old PWL
+   bench's. On a 3-pair read at tt the two benches gave the same figures. Note that ngspice holds trtol at 1
+   whenever the circuit holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"), so the read cannot
+   run at the default truncation control while the gateway is a d_cosim device. The read deck sets no trtol
+   itself. It integrates with gear and keeps a 5 ns largest step, because trapezoidal steps had stopped the ff read
+   of sample 1 at a release of the phase line.
+
 Comparator layouts
 ------------------
 
@@ -487,3 +518,29 @@ Phase lines beside the detector's gate nodes
    now steps out from the gate spine, and the margin switch pairs are swapped so that the msw edge after the last
    release pulls gate1 the other way. The error is 1.30, 1.17 and 0.79 mV at tt, ss and ff (signoff run
    signoff/gorkey_detector.toml). About 0.1 to 0.2 fF of azn coupling remains inside the shared stage cells.
+
+Sequencer
+---------
+
+These notes come from the sequencer bench (tb/run_sequencer.sh), the reset test and the flow (flow/run.sh), run
+through ``signoff sim`` while the sequencer was debugged.
+
+First pair a cycle late
+   The first cut took the challenge one address a cycle. The second address of the first pair then reached the
+   sequencer only after the pair had started, so the first pair ran one clock cycle late and the first bit came 1 us
+   later than the architecture's read timing from the rstn edge. The gateway now presents both addresses of a pair at
+   once (pair_first, pair_second and pair_valid), the sequencer takes a pair on a falling edge with az high, and a
+   pair presented during reset is taken on the falling edge 0.5 us after rstn rises. The sequencer bench checks that
+   edge, and it reads the first bit 3.998 us after pd for pd falling 2 ns after a rising edge.
+
+Model
+-----
+
+Cell offsets taken at one bias point
+   The first model bench converted each cell's drawn threshold shift into an input-referred offset with the nominal
+   device at a fixed 20 uA and Vds equal to Vgs. The model's pair differences then came out 5 to 10 percent smaller
+   than the transistor read's at every pair, and the agreement was 21.8 and 19.1 mV rms at tt against 15 mV. The
+   bench now rebuilds every cell path and the replica from their own drawn transistors, with the draws read back from
+   the transistor run of the same seed, on the nominal bias, and refers each path's output to the nominal transfer
+   curve at the model's own trip point. The agreement is 1.48 and 0.54 mV rms at tt (signoff sim model, samples 1 and
+   2, schematic blocks with the extracted comparators), at about 305 CPU s a run.

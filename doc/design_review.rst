@@ -72,8 +72,9 @@ Findings
      - serious
      - The always-on synchroniser holds the sequencer in reset until rstn rises. Its leakage is in the power-down
        budget.
-     - pd bench (row powerdown_current). The transistor bench of the synchroniser with the synthesized sequencer
-       comes with the sequencer (release 3) and is listed in signoff/pending.
+     - pd bench (row powerdown_current), and the sequencer_reset bench (row sequencer_held_in_reset): the always-on
+       synchroniser with the synthesized sequencer as kit cells on vddd, from a rail that starts at 0 V and at
+       0.4 V, counts every sequencer output away from its reset level before rstn rises.
    * - 8
      - An ideal bench current source has nowhere to go once the reference switch opens, and a pMOS switch on the
        iref pin forward-biases its junction into the collapsed rail.
@@ -102,8 +103,9 @@ Findings
      - serious
      - az is high while the sequencer is in reset, so the first pair needs no az edge. This rule goes into the
        sequencer (release 3).
-     - read bench plays the sequencer with az high through reset, with pd falling just after an edge. The
-       sequencer's own bench is listed in signoff/pending.
+     - read bench, which drives the macro through the sequencer by d_cosim, with pd falling just after an edge;
+       sequencer bench (row sequencer_bench) checks az in reset and the first pair's timing from the rstn edge;
+       reset test (row sequencer_reset).
    * - 12
      - The whole-circuit transient is fragile and slow. Both ss reads stopped with 'timestep too small', three of four
        tt reads on other dies and another challenge stopped the same way, and 8 us of the tt read cost 24 CPU s a

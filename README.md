@@ -31,6 +31,10 @@ The core is a 16 x 16 array of inverting gain stages, each a minimum nMOS (W 0.1
 
 A read runs at 1 MHz, two cycles a pair. az changes on rising clk edges and the address on falling edges, so the first address of a pair is applied 0.5 us after az rises, az falls 1 us after it, the second address follows 0.5 us later, and the pair's bit and flag are latched when az rises again. Inside the macro, az rising fires the comparator latches (strobe), lat clocks the output flops eight kit delay cells later (2.6 to 3.5 ns), and only then does stage 1 close. az falling releases stage 1 at once and stages 2, 3 and the margin switch 20 to 28 ns apart.
 
+A synthesizable challenge sequencer (rtl/gorkey_sequencer.sv) sits between your gateway and the macro. It takes the challenge a pair at a time, drives a[7:0], az and msel with the read timing above, holds az high in reset so that the first pair needs no az edge, and returns each pair's bit and flag with a strobe. The read bench drives the macro through it by d_cosim, and flow/run.sh takes it through the kit's OpenROAD flow. Its ports and the way your gateway loads a challenge are given in the gorkey datasheet, section Gateway interface.
+
+A real-number SystemVerilog model of the macro (model/, one module a block) reads like its equations. Each cell's output is the cell path's transfer curve at that cell's own threshold offset, vin is the point where the replica's mean output equals it, and each comparator decides on the held difference plus its autozero residue. The model bench (benches/model_bench.py) takes these parameters from the transistor netlists of the run's own seed, and model/hamming.py gives the Hamming-distance statistics of the responses that the dies bench writes.
+
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone at commit 57cf178 with an empty HOME, in ngspice 45 with the kit's models. That run ended in SIGNOFF FAIL for gorkey.toml, because the two missed ff rows below were not yet in signoff/pending, and the files changed since are signoff/pending and the documents. The extractor and the detector are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic, and signoff still marks the rows "met on the schematic". Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. Rows that are not met stand in signoff/pending with their reasons.
@@ -64,7 +68,7 @@ A corner read run took 24 to 32 CPU minutes (CPU monitor), 28 to 37 minutes by i
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this workplace, together with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with the `klayout` module (the layout scripts and the rule check). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs `signoff`, the sign-off command of this workplace, together with ngspice 45 and its vlnggen script, the IHP SG13G2 kit under `$PDK_ROOT`, Verilator and g++ (the read bench's gateway, built for ngspice's d_cosim), Icarus Verilog (the model and the sequencer benches), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow), and Python 3 with the `klayout` module, pytest and matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 ## Use
 
@@ -83,6 +87,8 @@ make test
 `make test` checks that the generated read benches are current, runs the tests of the measurement and layout code (pytest), draws the extractor and detector layouts and measures LU.b and the wide-metal spacings on them (`make rules`), and then runs `signoff run` on every configuration in signoff/. CI then prints signoff/pending, the CPU time of every ngspice run and, for the decks that end with `rusage all`, the Newton iterations an accepted point and the rejected share (tools/run_cost.py).
 
 `make layout` writes the GDS of both drawn blocks under build/layout, and `make pictures` redraws doc/extractor_layout.png and doc/detector_layout.png from it. GDS is never committed.
+
+The gorkey datasheet under doc/ is the guide for integrating the macro, and `make datasheet RUN=build/signoff/gorkey` redraws its specification table and curves from the folder of a signoff run.
 
 These targets take hours of CPU and are not part of CI:
 
