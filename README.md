@@ -95,6 +95,7 @@ These targets take hours of CPU and are not part of CI:
 | Target | What it runs |
 |---|---|
 | `make reread` | enrolment at 1.2 V and 27 C with four re-reads at the supply and temperature extremes, at tt, ss and ff |
+| `make reread-split` | the same reads as separate runs side by side (REREAD_CORNERS=tt for one corner), then the flips of enrolled valid bits from tools/reread.py |
 | `make dies` | the read on six more dies at tt |
 | `make resolution` | each die's closest pair above 2 mV |
 | `make crossings` | the block benches at ss and 125 C, ff at 1.08 V and 125 C, and with the passives swapped against the transistors (results in the guide Corner crossings) |
