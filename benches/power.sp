@@ -81,6 +81,19 @@ echo "flag_on = $&flag_on"
 echo "bit_pd = $&bit_pd"
 echo "flag_pd = $&flag_pd"
 
+* Count each wake in which bit leaves 0 or flag leaves 1 between pd falling and rstn rising
+let early1 = pdfall1 + 1n
+let late1 = release1 - 1n
+let early2 = pdfall2 + 1n
+let late2 = release2 - 1n
+meas tran bit_wake1 max v(bit) from=$&early1 to=$&late1
+meas tran flag_wake1 min v(flag) from=$&early1 to=$&late1
+meas tran bit_wake2 max v(bit) from=$&early2 to=$&late2
+meas tran flag_wake2 min v(flag) from=$&early2 to=$&late2
+let half = vblock_final / 2
+let outputs_before_rstn = (bit_wake1 gt half) + (bit_wake2 gt half) + (flag_wake1 lt half) + (flag_wake2 lt half)
+echo "outputs_before_rstn = $&outputs_before_rstn"
+
 * Power-down current once the rails have decayed
 meas tran idd_pd avg i(vsense) from=6.8u to=7.4u
 meas tran vdda_pd avg v(vdda) from=6.8u to=7.4u

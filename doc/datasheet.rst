@@ -54,7 +54,7 @@ az         input     autozero phase, high in a pair's first cycle and while the 
 a7..a0     input     cell address, row in a7..a4, column in a3..a0
 msel       input     1 selects the 50 mV margin, 0 the 25 mV margin
 iref       input     10 uA reference current, sourced into the pin with compliance to vdd
-bit, flag  output    latched bit and flag of the previous pair (bit 0 and flag 1 in power-down)
+bit, flag  output    latched bit and flag of the previous pair (bit 0 and flag 1 until rstn rises)
 rstn       output    sequencer reset, released on the second rising clk edge after pd falls
 ========== ========= =====================================================================================
 

@@ -328,6 +328,16 @@ Operating point in power-down
    nodes float. Every bench that starts in power-down now starts its transient from zero node voltages (uic), which is
    also the state after a long power-down.
 
+Bit pulse at wake
+   The wake curve of the read at tt (CI run of commit 4eb174d, mismatch sample 1) showed bit at 1.2 V for 4.4 ns
+   just after pd fell, 2 us before rstn rose. The output gates took pd and its inverse, so bit and flag followed
+   bitn and flagn as soon as pd fell, while vddd was still near 0.1 V and the comparator outputs were not yet
+   driven. The gates now take rstn and its inverse, which rise on the second clk edge after pd falls, when vddd has
+   long settled, so bit holds 0 and flag holds 1 until rstn rises. The power bench counts the wakes in which either
+   output leaves its level before rstn (own row outputs_held_until_reset): 4 with the old gates, 0 with the new ones
+   (signoff sim of the power bench at tt, schematic), and the planted fault outputs_released_by_pd restores the old
+   gates.
+
 Read bench
 ----------
 

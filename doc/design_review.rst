@@ -178,10 +178,12 @@ Findings
      - The extractor and each detector chain decide in a strobed StrongARM latch with a pMOS input pair, so no
        stage output drives a static gate. strobe rises with az, lat follows after a kit-cell delay longer than the
        slowest latch at ss, and only then does stage 1 close. The latches are reset while stage 3 autozeroes. Every
-       release step of the phase line ends in a Schmitt trigger, the bench drivers get 0.1 ns edges, integration
-       is trapezoidal, and the read no longer steps at 2 ns between events. The decks with comparator events still
-       set trtol=1 and the read a 5 ns largest step, because the release triggers still stop the threshold bench
-       at ss in 4 of 6 samples without them (signoff/pending, transient_robustness).
+       release step of the phase line ends in a Schmitt trigger, the bench drivers get 0.1 ns edges, the block
+       benches integrate trapezoidally, and the read no longer steps at 2 ns between events. The block decks with
+       comparator events still set trtol=1, because the release triggers still stop the threshold bench at ss in
+       4 of 6 samples without it. The read sets no trtol, but its gateway is an XSPICE device, so ngspice holds
+       trtol at 1 there all the same, and it integrates with gear at a 5 ns largest step (signoff/pending,
+       transient_robustness).
      - Every CI deck, and the threshold bench at tt and ss at the default trtol (design notes). CI prints the CPU
        time, iterations an accepted point and rejected share of each read run.
    * - 20
@@ -206,7 +208,8 @@ Findings
        layout keys.
      - moderate
      - Every configuration that names a drawn cell gives it its layout key, so make reread simulates the extracted
-       comparators. The re-read is still outside CI, because a run of five reads costs over 70 CPU minutes.
+       comparators. The re-read is still outside CI, because one read costs 43 to 56 CPU minutes and a run of five
+       reads over four CPU hours.
      - make reread (row reread_flips at tt, ss and ff, in signoff/pending).
    * - 23
      - The README said that every comparator stage autozeroes through a T switch. Only stage 1 of every chain and

@@ -434,16 +434,17 @@ def plot_transient(plt, path, out, stem, title, wanted, end_us):
         if stop < 2:
             raise PlotError(f"{path}: fewer than two points before {end_us} us")
 
-    # Draw every chosen vector
-    fig, axes = plt.subplots(figsize=SIZE)
-    for name in names:
+    # Draw each chosen vector in its own panel, so that traces at the same level stay apart
+    fig, panels = plt.subplots(len(names), 1, sharex=True, squeeze=False,
+                               figsize=(SIZE[0], max(SIZE[1], 0.75 * len(names) + 0.6)))
+    for axes, name in zip(panels[:, 0], names):
         values = waves.vectors[waves.names.index(name)]
-        axes.plot(times[:stop], values[:stop], linewidth=1, label=name)
-    axes.set_xlim(times[0], times[stop - 1])
-    axes.set_xlabel("Time (us)")
-    axes.set_ylabel("V")
-    axes.grid(alpha=0.3)
-    axes.legend(frameon=False, fontsize=7)
+        axes.plot(times[:stop], values[:stop], linewidth=1)
+        axes.set_ylabel(f"{name} (V)", fontsize=6, rotation=0, ha="right", va="center")
+        axes.tick_params(labelsize=6)
+        axes.grid(alpha=0.3)
+    panels[-1, 0].set_xlim(times[0], times[stop - 1])
+    panels[-1, 0].set_xlabel("Time (us)")
     return save(plt, fig, out / f"{stem}.png"), f"{title}, {', '.join(names)}, from {path}."
 
 

@@ -20,7 +20,8 @@ xtie high vdd vss sg13g2_tiehi
 xfirst first firstn clk high pdb vdd vss sg13g2_dfrbp_1
 xsecond rstn secondn clk first pdb vdd vss sg13g2_dfrbp_1
 
-* Output isolation
-xbit bit bitn pd vdd vss sg13g2_nor2_1
-xflag flag flagn pdb vdd vss sg13g2_nand2_1
+* Output isolation: hold bit 0 and flag 1 until rstn rises, when vddd has long settled
+xrstinv rstb rstn vdd vss sg13g2_inv_1
+xbit bit bitn rstb vdd vss sg13g2_nor2_1
+xflag flag flagn rstn vdd vss sg13g2_nand2_1
 .ends

@@ -36,3 +36,27 @@ def test_a_running_ngspice_is_seen(tmp_path):
     finally:
         process.kill()
         process.wait()
+
+
+def test_runs_outside_the_root_are_left_out(tmp_path):
+    import subprocess
+    import time
+    deck = tmp_path / "spin.sp"
+    deck.write_text("* spin\nr1 a b 1k\nc1 b 0 1n\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\n.control\ntran 1n 2m\n.endc\n.end\n")
+    (tmp_path / "checkout").mkdir()
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=tmp_path, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    try:
+        time.sleep(1.0)
+        assert process.pid in cpu_monitor.ngspice_runs(tmp_path)
+        assert process.pid not in cpu_monitor.ngspice_runs(tmp_path / "checkout")
+    finally:
+        process.kill()
+        process.wait()
+
+
+def test_inside():
+    assert cpu_monitor.inside("/r/build/a", "/r")
+    assert cpu_monitor.inside("/r", "/r")
+    assert not cpu_monitor.inside("/rr/build/a", "/r")
+    assert not cpu_monitor.inside("/tmp/x", "/r")
+    assert cpu_monitor.inside("/tmp/x", None)

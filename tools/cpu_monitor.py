@@ -9,8 +9,13 @@ from pathlib import Path
 TICK = os.sysconf("SC_CLK_TCK")
 
 
-def ngspice_runs():
-    """{pid: (run folder, CPU seconds)} of the ngspice processes now running."""
+def inside(folder, root):
+    """True where the run folder lies in root or below it."""
+    return root is None or Path(folder) == Path(root) or Path(root) in Path(folder).parents
+
+
+def ngspice_runs(root=None):
+    """{pid: (run folder, CPU seconds)} of the ngspice processes now running in root or below it (anywhere without root)."""
     found = {}
     for entry in Path("/proc").iterdir():
         if not entry.name.isdigit():
@@ -19,7 +24,10 @@ def ngspice_runs():
             fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
             if (entry / "comm").read_text().strip() != "ngspice":
                 continue
-            found[int(entry.name)] = (os.readlink(entry / "cwd"), (int(fields[11]) + int(fields[12])) / TICK)
+            folder = os.readlink(entry / "cwd")
+            if not inside(folder, root):
+                continue
+            found[int(entry.name)] = (folder, (int(fields[11]) + int(fields[12])) / TICK)
         except (OSError, IndexError, ValueError):
             continue
     return found
@@ -36,11 +44,12 @@ def summary(runs, root):
 
 
 def main():
-    output, root = Path(sys.argv[1]), Path(sys.argv[2]) if len(sys.argv) > 2 else Path.cwd()
+    output, root = Path(sys.argv[1]), Path(sys.argv[2] if len(sys.argv) > 2 else Path.cwd()).resolve()
     runs, stopping = {}, []
     signal.signal(signal.SIGTERM, lambda *_: stopping.append(True))
     while not stopping:
-        for pid, run in ngspice_runs().items():
+        # Count only the runs of this checkout, not other ngspice runs on the machine
+        for pid, run in ngspice_runs(root).items():
             runs[pid] = run
         time.sleep(0.5)
     output.write_text("\n".join(summary(runs, root)) + "\n")

@@ -26,7 +26,7 @@ The core is a 16 x 16 array of inverting gain stages, each a minimum nMOS (W 0.1
 | a7..a0 | input | cell address, row in a7..a4, column in a3..a0 |
 | msel | input | 1 selects the 50 mV margin, 0 the 25 mV margin |
 | iref | input | 10 uA reference current, sourced into the pin with compliance to vdd |
-| bit, flag | output | latched bit and flag of the previous pair (bit 0 and flag 1 in power-down) |
+| bit, flag | output | latched bit and flag of the previous pair (bit 0 and flag 1 until rstn rises) |
 | rstn | output | sequencer reset, released on the second rising clk edge after pd falls |
 
 A read runs at 1 MHz, two cycles a pair. az changes on rising clk edges and the address on falling edges, so the first address of a pair is applied 0.5 us after az rises, az falls 1 us after it, the second address follows 0.5 us later, and the pair's bit and flag are latched when az rises again. Inside the macro, az rising fires the comparator latches (strobe), lat clocks the output flops eight kit delay cells later (2.6 to 3.5 ns), and only then does stage 1 close. az falling releases stage 1 at once and stages 2, 3 and the margin switch 20 to 28 ns apart.
