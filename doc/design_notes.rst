@@ -456,6 +456,17 @@ Released comparators on a finite vddd
    benches once each. The threshold bench keeps trapezoidal integration with trtol=1 until gear is shown at tt and
    ff as well.
 
+Re-read stop at 1.32 V and -40 C
+   The re-read at tt (tree of commit 4eb174d, gear, a 5 ns largest step, trtol held at 1 by the XSPICE gateway) ran
+   seven of its eight reads to their end, and the read of sample 2 at 1.32 V and -40 C stopped with 'timestep too
+   small' at 13.019 us, ngspice naming no cause. A scratch copy of that run, with the quasi-static run left out and
+   every node saved from 12.9 us, stopped at the same instant after 779 CPU s. az had fallen at 13.0 us, and ramp1
+   of the phase line, discharged by one 5 uA unit, had reached 0.534 V, the falling trip point of the trigger that
+   releases stage 2 (0.78 V below vddd), with the trigger's upper1 node rising through 0.91 V. This is the snap of
+   a release trigger while the just released chains load vddd, the failure of the note above, now at the fastest
+   devices and the highest supply. It is not fixed: that run gives no figure (reread_flips and transient_robustness
+   in signoff/pending).
+
 Gateway and sequencer in the read
    The read bench now drives a[7:0], az and msel from the synthesizable sequencer and a small gateway
    (tb/read_gateway.sv), built for ngspice's d_cosim by vlnggen with Verilator. Icarus Verilog was tried first. The
