@@ -479,6 +479,25 @@ Gateway and sequencer in the read
    itself. It integrates with gear and keeps a 5 ns largest step, because trapezoidal steps had stopped the ff read
    of sample 1 at a release of the phase line.
 
+Flagged pairs at ss on other dies
+   The two inverter devices added to the power block (see Bit pulse at wake) shift every later mismatch draw of the
+   kit, so the CI run of commit 55947c8 read other dies than the runs before it. At ss both reads flagged pairs whose
+   static differences were -117 to -605 mV (5 pairs of sample 1, 4 of sample 2), every one of them negative, so one
+   detector chain did not decide those pairs, and wake then came at the first valid pair, 6.0 and 10.0 us after pd
+   fell. The settle bench at ss left 5.13 mV on sample 1. tt and ff read with 0 errors, and the earlier dies read
+   with 0 errors at every corner. A scratch copy of the ss read of sample 1, run to the end of pair 0 (-118 mV) with
+   every node saved (319 CPU s), shows the cause of the flags. A negative difference rails stage 3 of both detector
+   chains at vddd, which turns off the chain input of each pMOS latch, so each latch resolves on its reference side
+   alone. The down latch crossed half supply 2.44 ns after strobe, its buffer 3.39 ns and valid 3.67 ns, while lat
+   rose 3.56 ns after strobe and clocked flag 1. A positive difference rails stage 3 low, the input device conducts
+   fully, and the latch resolves faster, which is why only negative pairs were flagged. The lat delay of eight kit
+   delay cells was sized on the latch alone; it must also cover the buffer, the a22oi, the inverter and the flop's
+   setup at ss, -40 C and 1.08 V with margin. In a second scratch copy, eight more delay cells placed after the
+   detector in the netlist, so that no draw of the die moved, put lat 7.01 ns after strobe, and pair 0 read valid
+   (396 CPU s). The design does not have them yet (function, wake and aout_settling in signoff/pending; the settle
+   miss has not been looked at). The earlier dies passed by their draws, so two samples a
+   corner do not show that the detector decides every pair at ss.
+
 Comparator layouts
 ------------------
 

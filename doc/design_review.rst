@@ -208,8 +208,8 @@ Findings
        layout keys.
      - moderate
      - Every configuration that names a drawn cell gives it its layout key, so make reread simulates the extracted
-       comparators. The re-read is still outside CI, because one read costs 43 to 56 CPU minutes and a run of five
-       reads over four CPU hours.
+       comparators. The re-read is still outside CI, because one read costs 36 to 46 CPU minutes and a run of five
+       reads three to four CPU hours.
      - make reread (row reread_flips at tt, ss and ff, in signoff/pending).
    * - 23
      - The README said that every comparator stage autozeroes through a T switch. Only stage 1 of every chain and

@@ -37,34 +37,49 @@ A real-number SystemVerilog model of the macro (model/, one module a block) read
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone at commit 57cf178 with an empty HOME, in ngspice 45 with the kit's models. That run ended in SIGNOFF FAIL for gorkey.toml, because the two missed ff rows below were not yet in signoff/pending, and the files changed since are signoff/pending and the documents. The extractor and the detector are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic, and signoff still marks the rows "met on the schematic". Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. Rows that are not met stand in signoff/pending with their reasons.
+The figures below come from one run of `.ci/run` on a fresh clone at commit 52c16a8 with an empty HOME, in ngspice 45 with the kit's models, unless a paragraph names another run. That run ended in SIGNOFF OPEN for gorkey.toml and in SIGNOFF PASS for gorkey_extractor.toml and gorkey_detector.toml. The run of gorkey.toml misses function, wake and aout_settling at ss, gives no figure for sequencer_held_in_reset at ss, and has no figure for reread_flips; these rows stand in signoff/pending with their reasons. The files changed since are the documents and their plots. In every transistor bench the extractor and the detector are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic, and signoff marks such rows "met on the schematic". Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. The model rows come from the real-number model, and the sequencer and flow rows from logic simulation and the OpenROAD flow.
+
+The mismatch draws of the kit follow the order of the devices in the netlist. The two inverter devices that this release adds to the power block, ahead of the array and the comparators, therefore give every bench that holds the power block other dies than earlier runs did: the read's dies at tt now read 0101110001101101 and 0001001100101100, where those of commit 4eb174d read 1100000010101011 and 0101001011101110. On the earlier dies every read ran with 0 errors at tt, ss and ff (CI run of commit 4eb174d). On the new dies the reads at ss flag pairs whose static differences lie far outside the margin, a race that the earlier dies did not show.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| function_typical, function (errors) | 0 | 0 in both samples | 0 in both samples | 0 in sample 2, no figure in sample 1 (ngspice stops at 35.01 us) | read |
-| wake (us) | at most 5 | 4.001 | 4.002 | 4.001 in sample 2, no figure in sample 1 | read |
-| active_current (uA) | at most 600 | 274.2 to 279.3 | | | read |
-| reread_flips (bits) | at most 1 | not run | not run | not run | make reread |
-| powerdown_current (uA) | at most 2 | | | 0.384 | pd |
-| flag_threshold (%) | at most 25 | 0.70 to 4.96 | 6.66 to 12.72 | 8.04 to 11.57 | threshold |
+| function_typical, function (errors) | 0 | 0 in both samples | 5 and 4 (missed) | 0 in both samples | read |
+| wake (us) | at most 5 | 4.001 | 6.002 and 10.002 (missed) | 4.001 | read |
+| active_current (uA) | at most 600 | 276.3 to 279.8 | | | read |
+| reread_flips (bits) | at most 1 | 0 of 16 and 0 of 14 valid bits on the dies of commit 4eb174d, one re-read stopped | not run | not run | make reread-split, outside CI |
+| powerdown_current (uA) | at most 2 | | | 0.389 | pd |
+| flag_threshold (%) | at most 25 | 0.48 to 3.92 | 6.19 to 11.94 | 8.09 to 11.79 | threshold |
 | loop_phase_margin (deg) | at least 45 | 74.1 | 91.8 | 47.1 | loop |
 | loop_gain_margin (dB) | at least 10 | 17.3 | 14.6 | 11.4 | loop |
 | regulator_startup (us) | at most 1.5 | 0.85 | 1.09 | 0.85 | startup |
+| model_agreement (mV rms) | at most 15 | 0.46 to 2.09 | | | model |
+| model_hamming (stretch) | 0.45 to 0.55 | 0.500 | | | dies (model) |
+| model_flagged (%, stretch) | at most 25 | 7.4 | | | dies (model) |
+| sequencer_bench (failures) | 0 | 0 | | | sequencer (Icarus) |
+| sequencer_reset (unknown outputs) | 0 | 0 | | | reset (Icarus) |
+| flow_setup_slack, flow_hold_slack (ns) | at least 0 | 298.2 and 0.191, at the flow's slow and fast corners | | | flow (OpenROAD) |
+| flow_violations | 0 | 0 | | | flow (OpenROAD) |
 | regulator_headroom (mV, own row) | at least 50 | 269 to 316 | 163 to 213 | 380 to 420 | loop |
 | regulator_offset (mV sigma, own row) | at most 3 | 1.42 | 1.46 | | loop |
-| aout_settling (mV, own row) | at most 1 | 0.007 to 0.26 | 0.002 to 0.87 | 0.015 to 0.27 | settle |
-| extractor_offset (mV, own row) | at most 1 | 0.039 | 0.008 to 0.023 | 0.12 to 0.13 | offset |
-| detector_margin (mV, own row) | at most 1.5 | 1.32 | 1.22 to 1.32 | 0.53 to 0.65 | detector_margin |
+| aout_settling (mV, own row) | at most 1 | 0.26 to 0.30 | 0.16 to 5.13 (missed) | 0.04 to 0.42 | settle |
+| extractor_offset (mV, own row) | at most 1 | 0.008 to 0.023 | 0.023 | 0.039 to 0.055 | offset |
+| detector_margin (mV, own row) | at most 1.5 | 1.33 to 1.37 | 1.24 to 1.28 | 0.66 to 0.80 | detector_margin |
 | flag_failsafe (pairs read valid with iref open, own row) | 0 | 0 | 0 | 0 | iref_open |
 | margin_50, margin_25 (mV, own rows) | 44 to 56, 22 to 28 | 50.10, 25.05 | 53.35, 26.67 | 46.52, 23.26 | margin |
 | reset_release_after, reset_release_before (us, own rows) | 1 to 2 | 1.998, 1.002 | 1.998, 1.002 | 1.998, 1.002 | power |
 | header_drop_analog, header_drop_digital (mV, own rows) | at most 15 | 6.9 | 10.6 | 5.8 | power |
+| outputs_held_until_reset (own row) | 0 | 0 | 0 | 0 | power |
+| sequencer_held_in_reset (outputs, own row) | 0 | 0 | no operating point | 0 | sequencer_reset |
 
-The read bench reads each die once at the corner's own supply and temperature, with its quasi-static run of the 32 addresses held 0.9 us each. Five of the six reads ran to their end with no bit or flag error. The ff read of sample 1 stopped with 'timestep too small' at 35.01 us, 13 ns after the last pair's release, where a Schmitt trigger of the phase line snaps, so function and wake have no figure there (signoff/pending). The dies read 1100000010101011 (sample 1, tt and ss) and 0101001011101110 (sample 2, tt and ss), and 0101001011101100 at ff. The bench also prints, for each read, the smallest static pair difference (59.0 and 12.7 mV at tt, 15.3 and 4.1 mV at ss, 4.0 mV at ff), the worst aout error 0.4 us after an address change against the quasi-static value (0.26 and 0.27 mV at tt, 0.17 and 1.19 mV at ss, 0.41 mV at ff), the largest vin step between the two sampling instants of a pair (7.6 to 8.2 uV at tt, 17.7 to 27.5 uV at ss, 6.2 uV at ff) and the largest vdda step (94 to 172 uV at tt, 236 to 349 uV at ss and 32 uV at ff, against a 30 uV budget, vdda_step in signoff/pending). The re-read (enrolment at 1.2 V and 27 C and four re-reads at the supply and temperature extremes) is benches/reread.sp, run by `make reread` on the extracted comparators. It has not been run on these circuits, so reread_flips has no figure. `make dies` read six more dies at tt once on commit 2e94da9, with the extracted comparators (mismatch seed 2, samples 20001 to 20006): every read ran to its end with 0 errors, 10 to 16 valid bits, smallest pair differences of 3.5 to 62.2 mV and a wake of 3.998 to 4.001 us.
+The read bench drives the macro through the sequencer and a gateway by d_cosim, and reads each die once at the corner's own supply and temperature, after a quasi-static run of the 32 addresses held 0.9 us each. All six reads ran to their end. At tt and ff they read with no bit or flag error, with 14 and 13 valid bits at tt and 15 and 14 at ff. At ss they flagged 5 and 4 pairs whose static differences were -117 to -605 mV, every one of them negative, and left 8 and 7 valid bits. A scratch copy of one of these reads shows a race: with stage 3 railed at vddd the detector's pMOS latches resolve on their reference side alone, and valid arrived 0.1 ns after lat had clocked the flag flop (design notes, function in signoff/pending). The bench also prints, for each read, the smallest static pair difference (7.3 and 24.8 mV at tt, 2.7 and 7.6 mV at ss, 6.7 and 8.3 mV at ff), the worst aout error 0.4 us after an address change against the quasi-static value (0.31 and 0.22 mV at tt, 4.42 and 1.59 mV at ss, 0.15 and 0.12 mV at ff), the largest vin step between the two sampling instants of a pair (7.6 to 8.3 uV at tt, 8.9 to 19.7 uV at ss, 4.2 to 5.6 uV at ff) and the largest vdda step (37 to 93 uV at tt, 128 to 211 uV at ss and 15 to 37 uV at ff, against a 30 uV budget, vdda_step in signoff/pending). The active current was 260.8 to 263.4 uA at ss and 304.6 to 307.7 uA at ff.
 
-The two drawn blocks were checked by `signoff run` on their own configurations in the same clone after that run, because `make test` stops at the first configuration that fails. The extractor's configuration met extractor_offset on its extracted layout at tt, ss and ff, and the detector's met detector_margin, each with no DRC error and an LVS match (extractor 2,151 um2, detector 8,551 um2). Both ended in SIGNOFF PASS. Without mismatch, the extracted extractor's offset is 0.023, 0.008 and 0.10 mV at tt, ss and ff, and the extracted detector's margin error 1.30, 1.21 and 0.68 mV. The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation.
+The model bench took each cell's threshold offset from the draws of the run's own seed and agreed with the transistor read within 2.09 mV rms (sample 1) and 0.46 mV (sample 2), with no bit read otherwise. Over its 20 dies the dies bench gave a mean inter-die Hamming distance of 0.500 (0.391 to 0.625), uniformity 0.504, reliability 0.991 over all bits and 1.000 over valid bits, bit aliasing 0.504 (sigma 0.112), 7.4% of pairs flagged at 25 mV and 12.8% at 50 mV, and 0 flips of its 2,232 enrolled valid bits in the re-reads at the four supply and temperature extremes (model).
 
-A corner read run took 24 to 32 CPU minutes (CPU monitor), 28 to 37 minutes by its own rusage for the runs that finished, with 4.2 to 4.4 Newton iterations an accepted point and 23 to 26% of its points rejected. A threshold run took 41 to 100 CPU seconds, 136 CPU minutes for all 90. Both still run with trtol=1 (transient_robustness in signoff/pending), because without it the release triggers of the phase line stop the threshold bench at ss in 4 of 6 samples. The run of gorkey.toml made 166 ngspice runs with 465 CPU minutes and took 59 minutes on 8 cores, against the 200 CPU minutes of the plan (ci_cpu_budget in signoff/pending).
+The re-read ran once outside CI at tt, as `signoff sim signoff/gorkey.toml read --corner tt --at vdd=1.08,1.32 --at temp=-40,125` on the tree of commit 4eb174d, with that commit's CI reads at tt (1.2 V, 27 C) as the enrolment, and `python3 tools/reread.py` counted the flips. Those are the earlier dies. No enrolled valid bit flipped: 0 of 16 in each of the four re-reads of sample 1, and 0 of 14 in three re-reads of sample 2, 106 re-reads of valid bits in all. The fourth re-read of sample 2, at 1.32 V and -40 C, stopped with 'timestep too small' at 13.019 us, where a release trigger of the phase line snaps (design notes), so that die has no figure there (reread_flips and transient_robustness in signoff/pending). Sample 2 read bit 14 otherwise at 1.08 V and -40 C, a pair that its enrolment flagged. A re-read took 2,312 to 2,781 CPU seconds by its own rusage. ss and ff were not re-read in this release, because each needs ten more reads (an enrolment at 1.2 V and 27 C and four extremes for each sample), about seven CPU hours a corner. `make dies` was not run on this release's read, because the CI runs took the machine's cores; the two CI runs of commits 4eb174d and 52c16a8 read four dies at each corner between them.
+
+The two drawn blocks met their rows on their own configurations in the same CI run: extractor_offset on the extracted extractor at tt, ss and ff, and detector_margin on the extracted detector, each with no DRC error and an LVS match (extractor 2,151 um2, detector 8,551 um2). Without mismatch, the extracted extractor's offset is 0.023, 0.008 and 0.10 mV at tt, ss and ff, and the extracted detector's margin error 1.30, 1.21 and 0.68 mV. The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation. `signoff run --release` ended in SIGNOFF PASS on both of these configurations (a clone at commit 52c16a8, run beside its CI run). It was not run on gorkey.toml, because it repeats the whole CI run; what stays open there is the list in signoff/pending, and the release bars allow none of it.
+
+A corner read run took 36 to 46 CPU minutes (CPU monitor), 2,302 to 2,936 CPU seconds by its own rusage, with 675 to 820 accepted points a simulated microsecond over its 67.4 us (quasi-static run and read), 4.13 to 4.37 Newton iterations an accepted point and 25 to 28% of its points rejected. A threshold run took 74 to 103 CPU seconds, 134 CPU minutes for all 90. Both run with trtol at 1 (transient_robustness in signoff/pending). The run of gorkey.toml took 66 minutes on 8 cores and the whole of CI 69 minutes, with 248 ngspice runs and 488 CPU minutes, against the 200 CPU minutes of the plan (ci_cpu_budget in signoff/pending). The CI run of commit 55947c8 gave the same figures for every row of gorkey.toml.
 
 ## Tools
 
