@@ -480,7 +480,7 @@ Gateway and sequencer in the read
    of sample 1 at a release of the phase line.
 
 Flagged pairs at ss on other dies
-   The two inverter devices added to the power block (see Bit pulse at wake) shift every later mismatch draw of the
+   The inverter added to the power block (see Bit pulse at wake) shifts every later mismatch draw of the
    kit, so the CI run of commit 55947c8 read other dies than the runs before it. At ss both reads flagged pairs whose
    static differences were -117 to -605 mV (5 pairs of sample 1, 4 of sample 2), every one of them negative, so one
    detector chain did not decide those pairs, and wake then came at the first valid pair, 6.0 and 10.0 us after pd
