@@ -39,7 +39,7 @@ A real-number SystemVerilog model of the macro (model/, one module a block) read
 
 The figures below come from one run of `.ci/run` on a fresh clone at commit 52c16a8 with an empty HOME, in ngspice 45 with the kit's models, unless a paragraph names another run. That run ended in SIGNOFF OPEN for gorkey.toml and in SIGNOFF PASS for gorkey_extractor.toml and gorkey_detector.toml. The run of gorkey.toml misses function, wake and aout_settling at ss, gives no figure for sequencer_held_in_reset at ss, and has no figure for reread_flips; these rows stand in signoff/pending with their reasons. The files changed since are the documents and their plots. In every transistor bench the extractor and the detector are simulated from their extracted layouts (Magic, capacitance only) and every other block from its schematic, and signoff marks such rows "met on the schematic". Rows with samples ran 2 mismatch samples, the flag threshold 30, and regulator_offset 8. The model rows come from the real-number model, and the sequencer and flow rows from logic simulation and the OpenROAD flow.
 
-The mismatch draws of the kit follow the order of the devices in the netlist. The inverter that this release adds to the power block (two MOS devices), ahead of the array and the comparators, therefore give every bench that holds the power block other dies than earlier runs did: the read's dies at tt now read 0101110001101101 and 0001001100101100, where those of commit 4eb174d read 1100000010101011 and 0101001011101110. On the earlier dies every read ran with 0 errors at tt, ss and ff (CI run of commit 4eb174d). On the new dies the reads at ss flag pairs whose static differences lie far outside the margin, a race that the earlier dies did not show.
+The mismatch draws of the kit follow the order of the devices in the netlist. The inverter that this release adds to the power block (two MOS devices), ahead of the array and the comparators, therefore gives every bench that holds the power block other dies than earlier runs did: the read's dies at tt now read 0101110001101101 and 0001001100101100, where those of commit 4eb174d read 1100000010101011 and 0101001011101110. On the earlier dies every read ran with 0 errors at tt, ss and ff (CI run of commit 4eb174d). On the new dies the reads at ss flag pairs whose static differences lie far outside the margin, a race that the earlier dies did not show.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
