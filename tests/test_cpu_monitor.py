@@ -1,5 +1,8 @@
 # Tests of the CPU time log
+import contextlib
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
@@ -21,37 +24,33 @@ def test_no_run_is_said_plainly():
     assert cpu_monitor.summary({}, "/r") == ["cpu: no ngspice run was seen"]
 
 
-def test_a_running_ngspice_is_seen(tmp_path):
-    import subprocess
-    import time
-    deck = tmp_path / "spin.sp"
+@contextlib.contextmanager
+def spinning_ngspice(folder):
+    """An ngspice run in folder, given a second to use CPU, killed afterwards."""
+    deck = folder / "spin.sp"
     deck.write_text("* spin\nr1 a b 1k\nc1 b 0 1n\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\n.control\ntran 1n 2m\n.endc\n.end\n")
-    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=tmp_path, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     try:
         time.sleep(1.0)
+        yield process
+    finally:
+        process.kill()
+        process.wait()
+
+
+def test_a_running_ngspice_is_seen(tmp_path):
+    with spinning_ngspice(tmp_path) as process:
         runs = cpu_monitor.ngspice_runs()
         assert process.pid in runs
         assert runs[process.pid][0] == str(tmp_path)
         assert runs[process.pid][1] > 0.1
-    finally:
-        process.kill()
-        process.wait()
 
 
 def test_runs_outside_the_root_are_left_out(tmp_path):
-    import subprocess
-    import time
-    deck = tmp_path / "spin.sp"
-    deck.write_text("* spin\nr1 a b 1k\nc1 b 0 1n\nv1 a 0 pulse(0 1 0 1n 1n 1u 2u)\n.control\ntran 1n 2m\n.endc\n.end\n")
     (tmp_path / "checkout").mkdir()
-    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=tmp_path, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    try:
-        time.sleep(1.0)
+    with spinning_ngspice(tmp_path) as process:
         assert process.pid in cpu_monitor.ngspice_runs(tmp_path)
         assert process.pid not in cpu_monitor.ngspice_runs(tmp_path / "checkout")
-    finally:
-        process.kill()
-        process.wait()
 
 
 def test_inside():

@@ -77,7 +77,7 @@ The model bench took each cell's threshold offset from the draws of the run's ow
 
 The re-read ran once outside CI at tt, as `signoff sim signoff/gorkey.toml read --corner tt --at vdd=1.08,1.32 --at temp=-40,125` on the tree of commit 4eb174d, with that commit's CI reads at tt (1.2 V, 27 C) as the enrolment, and `python3 tools/reread.py` counted the flips. Those are the earlier dies. No enrolled valid bit flipped: 0 of 16 in each of the four re-reads of sample 1, and 0 of 14 in three re-reads of sample 2, 106 re-reads of valid bits in all. The fourth re-read of sample 2, at 1.32 V and -40 C, stopped with 'timestep too small' at 13.019 us, where a release trigger of the phase line snaps (design notes), so that die has no figure there (reread_flips and transient_robustness in signoff/pending). Sample 2 read bit 14 otherwise at 1.08 V and -40 C, a pair that its enrolment flagged. A re-read took 2,312 to 2,781 CPU seconds by its own rusage. ss and ff were not re-read in this release, because each needs ten more reads (an enrolment at 1.2 V and 27 C and four extremes for each sample), about seven CPU hours a corner. `make dies` was not run on this release's read, because the CI runs took the machine's cores; the two CI runs of commits 4eb174d and 52c16a8 read four dies at each corner between them.
 
-The two drawn blocks met their rows on their own configurations in the same CI run: extractor_offset on the extracted extractor at tt, ss and ff, and detector_margin on the extracted detector, each with no DRC error and an LVS match (extractor 2,151 um2, detector 8,551 um2). Without mismatch, the extracted extractor's offset is 0.023, 0.008 and 0.10 mV at tt, ss and ff, and the extracted detector's margin error 1.30, 1.21 and 0.68 mV. The project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation. `signoff run --release` ended in SIGNOFF PASS on both of these configurations (a clone at commit 52c16a8, run beside its CI run). It was not run on gorkey.toml, because it repeats the whole CI run; what stays open there is the list in signoff/pending, and the release bars allow none of it.
+The two drawn blocks met their rows on their own configurations in the same CI run: extractor_offset on the extracted extractor at tt, ss and ff, and detector_margin on the extracted detector, each with no DRC error and an LVS match (extractor 2,151 um2, detector 8,551 um2). Without mismatch, the extracted extractor's offset is 0.023, 0.008 and 0.10 mV at tt, ss and ff, and the extracted detector's margin error 1.30, 1.21 and 0.68 mV. In the same run, the project's own rule check (`make rules`) finds the worst distance to a substrate tie at 3.1 um in the extractor and 9.6 um in the detector, against 20 um (LU.b), and no wide-metal spacing violation. `signoff run --release` ended in SIGNOFF PASS on both of these configurations (a clone at commit 52c16a8, run beside its CI run). It was not run on gorkey.toml, because it repeats the whole CI run; what stays open there is the list in signoff/pending, and the release bars allow none of it.
 
 A corner read run took 36 to 46 CPU minutes (CPU monitor), 2,302 to 2,936 CPU seconds by its own rusage, with 675 to 820 accepted points a simulated microsecond over its 67.4 us (quasi-static run and read), 4.13 to 4.37 Newton iterations an accepted point and 25 to 28% of its points rejected. A threshold run took 74 to 103 CPU seconds, 134 CPU minutes for all 90. Both run with trtol at 1 (transient_robustness in signoff/pending). The run of gorkey.toml took 66 minutes on 8 cores and the whole of CI 69 minutes, with 248 ngspice runs and 488 CPU minutes, against the 200 CPU minutes of the plan (ci_cpu_budget in signoff/pending). The CI run of commit 55947c8 gave the same figures for every row of gorkey.toml.
 
